@@ -1,0 +1,37 @@
+# Draws every cell of the record in Magic and writes .mag and GDS
+#
+# Run by tenphasor layout, which sets ::tplayout::params (record, out) first.
+
+set here [file dirname [file normalize [info script]]]
+foreach part {rules inverter corrector} {
+    source [file join $here $part.tcl]
+}
+
+proc ::tplayout::build {record out} {
+    set cells [::tenphasor::record::cells $record]
+    set wn_max 0
+    set wp_max 0
+    dict for {cell size} $cells {
+        set wn_max [expr {max($wn_max, [dict get $size wn])}]
+        set wp_max [expr {max($wp_max, [dict get $size wp])}]
+    }
+    set geometry [row_geometry $wn_max $wp_max]
+
+    file mkdir [file join $out mag] [file join $out gds]
+    cd [file join $out mag]
+
+    foreach cell {tp_inv_l tp_inv_s tp_inv_c} {
+        if {[dict exists $cells $cell]} {
+            inverter $cell [dict get $cells $cell] $geometry
+        }
+    }
+    set size [corrector $record $geometry]
+
+    writeall force
+    foreach cell [concat [dict keys $cells] tp_quad_corrector] {
+        load $cell
+        select top cell
+        gds write [file join .. gds $cell.gds]
+    }
+    return $size
+}

@@ -1,0 +1,91 @@
+# Unit inverter cells (tp_inv_l, tp_inv_s, tp_inv_c)
+
+# Row geometry shared by every unit cell, from the widest devices in the record
+proc ::tplayout::row_geometry {wn_max wp_max} {
+    variable rule
+
+    set width 1.50
+    set center 0.80
+    set yn0 [expr {$rule(tap_half) + $rule(tap_space)}]
+    set pcy0 [expr {$yn0 + $wn_max + $rule(pc_diff)}]
+    set pin_y [expr {$pcy0 + $rule(pc_size) / 2.0}]
+    set pad_lo [expr {$pin_y - $rule(via1_size) / 2.0 - $rule(via1_encl2)}]
+    set pad_hi [expr {$pin_y + $rule(via1_size) / 2.0 + $rule(via1_encl2)}]
+    set yp0 [expr {max($pcy0 + $rule(pc_size) + $rule(pc_diff), \
+                       $pad_hi + $rule(m1_space), \
+                       $yn0 + $wn_max + $rule(nwell_ndiff) + $rule(nwell_poly))}]
+    set height [expr {$yp0 + $wp_max + $rule(tap_space) + $rule(tap_half)}]
+
+    foreach name {yn0 pcy0 yp0 height pin_y pad_lo pad_hi} {
+        set $name [ongrid [set $name]]
+    }
+
+    # Pin lanes: upper-row cells reach their input at in_upper, mirrored
+    # lower-row cells at in_lower, so stubs that cross the row axis never meet.
+    return [dict create width $width center $center height $height \
+        yn0 $yn0 pcy0 $pcy0 yp0 $yp0 pin_y $pin_y pad_lo $pad_lo pad_hi $pad_hi \
+        in_pad {0.06 0.74} out_pad [list [expr {$center + 0.14}] [expr {$center + 0.45}]] \
+        in_upper 0.20 in_lower 0.60 out_lane [expr {$center + 0.295}]]
+}
+
+proc ::tplayout::ongrid {value} {
+    return [expr {ceil($value / 0.005 - 1e-6) * 0.005}]
+}
+
+proc ::tplayout::inverter {name size geometry} {
+    variable rule
+    dict with geometry {}
+    set l [dict get $size l]
+    set wn [dict get $size wn]
+    set wp [dict get $size wp]
+
+    load $name -silent
+    select top cell
+    erase *
+    snap internal
+
+    # devices
+    set xc $center
+    set common [list l $l nf 1 guard 0 topc 0 botc 0]
+    device nfet xn $xc [expr {$yn0 + $wn / 2.0}] [concat w $wn $common]
+    device pfet xp $xc [expr {$yp0 + $wp / 2.0}] [concat w $wp $common]
+
+    # gate and its contact
+    set half_l [expr {$l / 2.0}]
+    rect poly [expr {$xc - $half_l}] [expr {$yn0 + $wn}] [expr {$xc + $half_l}] $yp0
+    set pc_half [expr {$rule(pc_size) / 2.0}]
+    rect pc [expr {$xc - $pc_half}] $pcy0 [expr {$xc + $pc_half}] [expr {$pcy0 + $rule(pc_size)}]
+    set mcon_x 0.40
+    rect li [expr {$mcon_x - 0.10}] $pcy0 [expr {$xc + $pc_half + $rule(li_encl)}] [expr {$pcy0 + $rule(pc_size)}]
+    rect mcon [expr {$mcon_x - 0.085}] $pcy0 [expr {$mcon_x + 0.085}] [expr {$pcy0 + $rule(pc_size)}]
+
+    # source straps to the rails, drain strap between the devices
+    set src0 [expr {$xc - 0.41}]
+    set src1 [expr {$xc - 0.18}]
+    rect m1 $src0 0 $src1 [expr {$yn0 + $wn}]
+    rect m1 $src0 $yp0 $src1 $height
+    rect m1 [expr {$xc + 0.18}] $yn0 [expr {$xc + 0.41}] [expr {$yp0 + $wp}]
+
+    # substrate tap under VSS, well tap under VDD
+    rect psd 0 0 $width $rule(tap_half)
+    rect nsd 0 [expr {$height - $rule(tap_half)}] $width $height
+    rect nwell -0.18 [expr {$yp0 - $rule(nwell_poly)}] [expr {$width + 0.18}] [expr {$height + $rule(nwell_encl)}]
+    set cut_lo [expr {($rule(tap_half) - 0.17) / 2.0}]
+    foreach x [list 0.165 [expr {$width - 0.335}]] {
+        rect psc $x $cut_lo [expr {$x + 0.17}] [expr {$cut_lo + 0.17}]
+        rect nsc $x [expr {$height - $cut_lo - 0.17}] [expr {$x + 0.17}] [expr {$height - $cut_lo}]
+    }
+    rect li 0 0 $width $rule(tap_half)
+    rect li 0 [expr {$height - $rule(tap_half)}] $width $height
+    set mx [expr {$width / 2.0 - 0.085}]
+    rect mcon $mx 0.095 [expr {$mx + 0.17}] 0.265
+    rect mcon $mx [expr {$height - 0.265}] [expr {$mx + 0.17}] [expr {$height - 0.095}]
+
+    # pins
+    pin VSS m1 0 0 $width $rule(rail_half) 4
+    pin VDD m1 0 [expr {$height - $rule(rail_half)}] $width $height 3
+    pin in m1 [lindex $in_pad 0] $pad_lo [lindex $in_pad 1] $pad_hi 1
+    pin out m1 [lindex $out_pad 0] $pad_lo [lindex $out_pad 1] $pad_hi 2
+    select clear
+    return
+}
