@@ -86,4 +86,24 @@ The plan of ``tp_quad_gen`` was reviewed before any design work by reviewers who
 Second review
 -------------
 
-Cases raised by a second reading of the plan, with the runs made on them.
+Cases raised by a second reading of the plan, with the runs made on them. The runs are schematic transients of the start sizing record, listed in ``runs/second_review_cases.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A corrector ring that injection dominates but does not quench could leave a tone beside the input, such as 705 MHz beside 470 MHz, so that edges alternate by some degrees from one period to the next. Eight-period means of phase and period and the four-period settle figure all average it away, so every row would pass. The runs did not show it on the start record. The per-period spread stayed under 1e-8 degrees at tt, ff 1.98 V -40 C, ss 1.62 V 125 C and fs 1.98 V 125 C at both band edges, except at ss, 1.62 V, 125 C and 860 MHz, where the cascade did not lock at all (outputs near 662 to 684 MHz), which the ``locked`` row catches.
+     - medium
+     - The phase bench works out each signed error for every period of the window as well, and prints the largest spread (max minus min) as a figure, held by a project row at 0.2 degrees at every grid point and Monte Carlo sample.
+     - Phase bench step (not built yet). The case stands in the reason of the ``tenphasor:bench:phase`` pending row.
+   * - R2
+     - Every bench starts from the DC operating point, while in the receiver the correctors already free-run when the VCO starts. A ring driven near its lock limits can have more than one steady state. The runs started the cascade from running rings (inputs at VDD/2 and a current kick, rings at 680 MHz at tt, 954 MHz at ff 1.98 V -40 C and 786 MHz at fs 1.98 V 125 C) and from the alternating node pattern with uic. Every start ended locked within 0.03 degrees of the plain start, which is the step-size uncertainty at 200 points a period. The alternating pattern did not hold as a latch and free-ran within 20 ns, so no start from a held latch was simulated.
+     - medium
+     - The phase bench starts with the inputs at VDD/2 and the ring kicked into oscillation, then applies the sine and settles. The sizing screen also starts from the alternating node pattern.
+     - Phase bench and sizing study steps (not built yet). The case stands in the reason of the ``tenphasor:bench:phase`` pending row.

@@ -1,30 +1,25 @@
 # Quadri-phase corrector tp_quad_corrector
-#
-# Phases 0 and 1 are driven from the upper row and 2 and 3 from the lower
-# row, which is the upper one flipped about the shared VSS rail. Each row
-# holds the injection units of both its phases, then the set-A and set-B
-# units of its first phase, then those of its second. The phase tracks run
-# on metal 3 in the order S t0 S t1 S t3 S t2 S from the top, with S a
-# grounded shield, so the flip maps phase 0 onto 2 and 1 onto 3.
 
+# Upper row drives phases 0 and 1, lower row 2 and 3. Each row holds the
+# injection units of both its phases first, so that the input tracks end
+# before any other unit needs the output tracks in the same place.
 proc ::tplayout::corrector_plan {record} {
+    foreach set {A B C} {
+        set sets($set) [::tenphasor::record::set_cell $record $set]
+    }
     set plan {}
     foreach {row phases} {upper {0 1} lower {2 3}} {
         set units {}
         foreach k $phases {
-            set cell [dict get [::tenphasor::record::set_cell $record C] cell]
-            set count [dict get [::tenphasor::record::set_cell $record C] units]
-            for {set u 1} {$u <= $count} {incr u} {
-                lappend units [list C in$k $k $u $cell]
+            for {set u 1} {$u <= [dict get $sets(C) units]} {incr u} {
+                lappend units [list C in$k $k $u [dict get $sets(C) cell]]
             }
         }
         foreach k $phases {
             set edges [list A [expr {($k + 1) % 4}] A [expr {($k + 2) % 4}] B [expr {($k + 3) % 4}]]
             foreach {set from} $edges {
-                set cell [dict get [::tenphasor::record::set_cell $record $set] cell]
-                set count [dict get [::tenphasor::record::set_cell $record $set] units]
-                for {set u 1} {$u <= $count} {incr u} {
-                    lappend units [list $set $from $k $u $cell]
+                for {set u 1} {$u <= [dict get $sets($set) units]} {incr u} {
+                    lappend units [list $set $from $k $u [dict get $sets($set) cell]]
                 }
             }
         }
@@ -42,6 +37,8 @@ proc ::tplayout::corrector {record geometry} {
     erase *
     snap internal
 
+    # Tracks on metal 3 in the order S t0 S t1 S t3 S t2 S from the top, S
+    # being a grounded shield, so that the row flip maps 0 onto 2 and 1 onto 3.
     set tie 0.90
     set pitch 0.64
     set track_y [dict create 0 [expr {3 * $pitch}] 1 $pitch 3 [expr {-$pitch}] 2 [expr {-3 * $pitch}]]
