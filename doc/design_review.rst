@@ -41,7 +41,7 @@ The plan of ``tp_quad_gen`` was reviewed before any design work by reviewers who
      - The model puts each corrector's quadrature pole at s = 2 pi fc ((aG - 1) + jG(a - b)), which crosses into the right half-plane for aG above 1. Even so, at six stages and f/fc = 1.4 the phasor error drops from 1.05 to 0.01 degrees when aG is raised from 0.8 to 1.3, favouring the stronger ring that lost lock at 470 MHz, and real inverters have G of 43 to 70 at the trip point (one corrector with inputs at VDD/2 oscillates at 609 MHz at ss, 1.62 V, 125 C and at 972 MHz at ff, 1.98 V, -40 C).
      - high
      - ``model`` reports the pole and flags unstable results, and ``char -corrector`` gives the free-running frequency. ``size`` rejects any candidate that does not lock at 0.9 x 470 MHz and 1.1 x 860 MHz at each grid point before ranking.
-     - A tcltest in which ``model -a 0.12 -G 10`` reports the unstable pole, in the model step (not built yet), and a run at 423 MHz at ff, 1.98 V, -40 C, in the phase bench step (not built yet).
+     - ``model-5.1`` in ``tests/model.test``, in which ``model -a 0.12 -G 10`` reports the unstable pole 0.2 +/- j0.847059 and marks its table as forced solutions. Recomputed with ``model -stages 6 -fratio 1.4``, the error is 0.54 degrees at aG = 0.8 and -0.02 degrees at aG = 1.3 (the review read 1.05 and 0.01), so the model still rewards the unstable ring. The run at 423 MHz at ff, 1.98 V, -40 C comes in the phase bench step (not built yet).
    * - L2
      - Narrowing a 1.43 um set-A NMOS to a quarter gives 0.3575 um, which no nfet_01v8 model bin accepts. Each faulted run aborted with "could not find a valid modelname", and signoff treats such a crash as a fault not caught.
      - high

@@ -90,16 +90,16 @@ test cli-3.1 {size without -emit is not built yet} -body {
 } -result {2 1 1 {}}
 
 test cli-3.2 {every other unbuilt command says so and exits 2} -body {
-    lmap command {model char bench drc lvs pex sheet} {
+    lmap command {char bench drc lvs pex sheet} {
         refused "$command: not built yet" $command
     }
-} -result [lrepeat 7 {2 1 1 {}}]
+} -result [lrepeat 6 {2 1 1 {}}]
 
 test cli-3.3 {layout without its script exits 2 with one line} -setup {
     set copy [makeDirectory copy]
     file mkdir [file join $copy bin] [file join $copy lib tenphasor]
     file copy [file join $root bin tenphasor] [file join $copy bin]
-    foreach name {pkgIndex cli record size topology} {
+    foreach name {pkgIndex cli model record size topology} {
         file copy [file join $root lib tenphasor $name.tcl] [file join $copy lib tenphasor]
     }
 } -body {
@@ -146,5 +146,34 @@ test cli-5.3 {usage errors carry the TENPHASOR USAGE code} -body {
 test cli-5.4 {a negative number is taken as a value} -body {
     tenphasor::cli::options char {temp {path 27}} {-temp -40}
 } -result {temp -40}
+
+# Numbers and ranges
+test cli-6.1 {a grid counts its last point despite rounding} -body {
+    set points [tenphasor::cli::grid model fratio 1.0:4.0:0.05 1000]
+    list [llength $points] [lindex $points end] [lindex $points 20]
+} -result {61 4.0 2.0}
+
+test cli-6.2 {a single number is a grid of one point} -body {
+    tenphasor::cli::grid model fratio 1.4 1000
+} -result 1.4
+
+test cli-6.3 {a range of equal ends is one point} -body {
+    tenphasor::cli::grid model fratio 2:2:0.1 1000
+} -result 2.0
+
+test cli-6.4 {integers take one value or first:last} -body {
+    list [tenphasor::cli::integers model stages 4 1 20] \
+        [tenphasor::cli::integers model stages 08:10 1 20]
+} -result {4 {8 9 10}}
+
+test cli-6.5 {an empty field in a range is refused} -body {
+    tenphasor::cli::range model fratio 1::0.1 1
+} -returnCodes error -result {model: -fratio "1::0.1" has "", which is not a number}
+
+test cli-6.6 {a hexadecimal or padded number is refused} -body {
+    lmap value {0x10 { 10} 1e999} {
+        catch {tenphasor::cli::number model G $value}
+    }
+} -result {1 1 1}
 
 cleanupTests

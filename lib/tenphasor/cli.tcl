@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval ::tenphasor::cli {
-    namespace export options usage_error
+    namespace export options usage_error number range grid integers
 }
 
 # Every usage error carries this error code, so the dispatcher can tell a
@@ -13,13 +13,14 @@ proc ::tenphasor::cli::usage_error {message} {
 }
 
 # Parse -name value pairs against a spec of name {kind default}. A flag
-# takes no value and defaults to 0. A path must not be empty. Returns a dict
-# of option name (without the dash) to value, defaults filled in.
+# takes no value and defaults to 0. A path must not be empty, and a value is
+# checked by the command that reads it. Returns a dict of option name
+# (without the dash) to value, defaults filled in.
 proc ::tenphasor::cli::options {command spec arguments} {
     set result [dict create]
     dict for {name entry} $spec {
         lassign $entry kind default
-        if {$kind ni {flag path}} {
+        if {$kind ni {flag path value}} {
             return -code error "option spec of $command: unknown kind \"$kind\" for -$name"
         }
         if {$kind eq "flag"} {
@@ -64,6 +65,90 @@ proc ::tenphasor::cli::options {command spec arguments} {
         dict set result $name $value
     }
     return $result
+}
+
+# A finite decimal number, as a double
+proc ::tenphasor::cli::number {command option value} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+            || [catch {expr {double($value)}} number] || abs($number) == Inf} {
+        usage_error "$command: -$option \"$value\" is not a number"
+    }
+    return $number
+}
+
+# start:stop or start:stop:step, as a list of doubles; a single number is
+# a range of one point when a step is not required
+proc ::tenphasor::cli::range {command option value {with_step 0}} {
+    set fields [split $value :]
+    set count [llength $fields]
+    if {$count == 1 && !$with_step} {
+        set point [number $command $option $value]
+        return [list $point $point]
+    }
+    if {$count != ($with_step ? 3 : 2)} {
+        set shape [expr {$with_step ? "start:stop:step" : "start:stop"}]
+        usage_error "$command: -$option \"$value\" is not a range $shape"
+    }
+    set numbers {}
+    foreach field $fields {
+        if {[catch {number $command $option $field} part]} {
+            usage_error "$command: -$option \"$value\" has \"$field\", which is not a number"
+        }
+        lappend numbers $part
+    }
+    lassign $numbers start stop step
+    if {$stop < $start} {
+        usage_error "$command: -$option \"$value\" runs backwards"
+    }
+    if {$with_step && $step <= 0} {
+        usage_error "$command: -$option \"$value\" has a step that is not positive"
+    }
+    return $numbers
+}
+
+# The points of start:stop:step, each computed from start so that no error
+# accumulates, and at most "most" of them
+proc ::tenphasor::cli::grid {command option value most} {
+    if {[llength [split $value :]] == 1} {
+        return [list [number $command $option $value]]
+    }
+    lassign [range $command $option $value 1] start stop step
+    set count [expr {entier(($stop - $start) / $step + 1e-9) + 1}]
+    if {$count > $most} {
+        usage_error "$command: -$option \"$value\" gives $count points, more than $most"
+    }
+    set points {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend points [expr {$start + $index * $step}]
+    }
+    return $points
+}
+
+# first:last or one integer, each from lowest to highest, as the list of
+# every integer between them
+proc ::tenphasor::cli::integers {command option value lowest highest} {
+    set fields [split $value :]
+    if {[llength $fields] > 2
+            || [lsearch -not -regexp $fields {^[0-9]{1,9}$}] >= 0} {
+        usage_error "$command: -$option \"$value\" is not an integer or a range first:last"
+    }
+    lassign $fields first last
+    if {$last eq ""} {
+        set last $first
+    }
+    scan $first %d first
+    scan $last %d last
+    if {$last < $first} {
+        usage_error "$command: -$option \"$value\" runs backwards"
+    }
+    if {$first < $lowest || $last > $highest} {
+        usage_error "$command: -$option \"$value\" is outside $lowest to $highest"
+    }
+    set numbers {}
+    for {set number $first} {$number <= $last} {incr number} {
+        lappend numbers $number
+    }
+    return $numbers
 }
 
 package provide tenphasor::cli 0.1

@@ -50,12 +50,51 @@ prints after each run.
 
 | command | state |
 | --- | --- |
+| `tenphasor model [-ab 3.4] [-G 10] [-a A] [-stages 1:6] [-fratio 1.0:4.0:0.05]` | phase error of the linear corrector model against f/fc |
 | `tenphasor size -emit [-out DIR] [-record FILE]` | writes the netlists from the record |
 | `tenphasor layout [-out DIR] [-record FILE]` | draws every cell in Magic into `build/` |
-| `model`, `char`, `size` (search), `bench`, `drc`, `lvs`, `pex`, `sheet` | not built yet |
+| `char`, `size` (search), `bench`, `drc`, `lvs`, `pex`, `sheet` | not built yet |
 
-A bad option or record stops with one line and exit status 2 before anything
-runs.
+A bad option, range or record stops with one line and exit status 2 before
+anything runs.
+
+## Linear model
+
+`tenphasor model` follows the signal-flow model of Section II-A of "Analysis
+and Design of Open-Loop Multiphase Local-Oscillator Generator for Wireless
+Applications". Each inverter is a single pole, h = -G/(1 + j f/fc), and a
+corrector is the 4x4 matrix of equation 2. The table gives the phase error of
+equation 6 after each stage count, from N Gaussian solves of equation 2 on the
+input of equation 5. The same errors are worked out again from the closed
+form of equation 13, and the command exits 1 if the two differ anywhere by
+more than 1e-9 degrees.
+
+Unless `-a` is given, a = 1/G (equation 16) and b = a/(a/b). The command
+prints the quadrature pole, s/(2 pi fc) = (aG - 1) +/- jG(a - b). At a = 1/G
+it sits on the imaginary axis, and above that the linear corrector is
+unstable, so its phasor results are forced solutions that no circuit settles
+to. A real inverter has G of 43 to 70 at its trip point, so the transistor
+corrector is a free-running ring and the model alone never decides a size.
+Where the natural frequency f/fc = G(a - b) of a marginal model falls inside
+`-fratio`, it gets a row of its own, which prints as singular.
+
+The command then compares the paper's finding that four stages hold the error
+flat for f/fc from 2.1 to 2.7. It lists every run of f/fc where the four-stage
+error stays within 1 degree and searches aG from 0.005 to 10 for an a whose
+run covers 2.1 to 2.7. The comparison is printed and never sets the exit
+status. With the defaults (`tenphasor model -ab 3.4 -G 10 -stages 1:6
+-fratio 1.0:4.0:0.05`, run on 2026-12-22) it gives:
+
+| figure | value |
+| --- | --- |
+| largest difference between the two ways | 4.97e-14 degrees over 366 points |
+| quadrature pole | 0 +/- j0.705882, marginal |
+| four stages within 1 degree | f/fc 0.3754 to 1.3273, around the zero at the natural frequency |
+| agreement with 2.1 to 2.7 | no |
+| a that covers 2.1 to 2.7 | 0.18 to 0.1875 (aG 1.800 to 1.875), where the model is unstable |
+
+So the published interval recomputes only with a strong ring whose linear
+model has no steady state, and we do not use it as a pass mark.
 
 ## Layout
 
