@@ -6,34 +6,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set tool [file join $root bin tenphasor]
 lappend auto_path [file join $root lib]
+source [file join $root tests helpers.tcl]
 package require tenphasor::cli
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Runs a copy of the tool from the repository root, returns {status stdout stderr}
-proc run {program args} {
-    global root
-    set out [file join [temporaryDirectory] run.out]
-    set err [file join [temporaryDirectory] run.err]
-    set here [pwd]
-    set status 0
-    cd $root
-    try {
-        exec $program {*}$args >$out 2>$err
-    } trap CHILDSTATUS {message options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } finally {
-        cd $here
-    }
-    set result [list $status [slurp $out] [slurp $err]]
-    file delete $out $err
-    return $result
-}
 
 # Status, number of stderr lines, and whether stderr matches the pattern
 proc refused {pattern args} {

@@ -6,35 +6,9 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set tool [file join $root bin tenphasor]
 lappend auto_path [file join $root lib]
+source [file join $root tests helpers.tcl]
 package require tenphasor::model
 package require tenphasor::topology
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Runs a tool from the repository root, returns {status stdout stderr}
-proc run {program args} {
-    global root
-    set out [file join [temporaryDirectory] model.out]
-    set err [file join [temporaryDirectory] model.err]
-    set here [pwd]
-    set status 0
-    cd $root
-    try {
-        exec $program {*}$args >$out 2>$err
-    } trap CHILDSTATUS {message options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    } finally {
-        cd $here
-    }
-    set result [list $status [slurp $out] [slurp $err]]
-    file delete $out $err
-    return $result
-}
 
 # Table cell of the tool's output at one f/fc and stage count
 proc cell {out x stage} {

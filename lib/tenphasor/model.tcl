@@ -499,12 +499,11 @@ proc ::tenphasor::model::main {arguments} {
     # range, since the grid would otherwise step over the singular point.
     # A grid point within rounding of it is moved onto it instead.
     if {$natural ne "" && $natural >= [lindex $points 0] && $natural <= [lindex $points end]} {
-        set nearest [lindex [lsort -real -index 1 [lmap x $points {
-            list $x [expr {abs($x - $natural)}]
-        }]] 0 0]
-        if {abs($nearest - $natural) <= 1e-9 * max(1.0, $natural)} {
-            set points [lreplace $points [lsearch -exact $points $nearest] \
-                [lsearch -exact $points $nearest] $natural]
+        set nearest [lindex [lsort -real -indices [lmap x $points {
+            expr {abs($x - $natural)}
+        }]] 0]
+        if {abs([lindex $points $nearest] - $natural) <= 1e-9 * max(1.0, $natural)} {
+            lset points $nearest $natural
         } else {
             lappend points $natural
             set points [lsort -real $points]
