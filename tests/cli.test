@@ -141,7 +141,7 @@ test cli-6.4 {integers take one value or first:last} -body {
 } -result {4 {8 9 10}}
 
 test cli-6.5 {an empty field in a range is refused} -body {
-    tenphasor::cli::range model fratio 1::0.1 1
+    tenphasor::cli::grid model fratio 1::0.1 1000
 } -returnCodes error -result {model: -fratio "1::0.1" has "", which is not a number}
 
 test cli-6.6 {a hexadecimal or padded number is refused} -body {

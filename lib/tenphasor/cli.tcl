@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval ::tenphasor::cli {
-    namespace export options usage_error number range grid integers
+    namespace export options usage_error is_number number grid integers
 }
 
 # Every usage error carries this error code, so the dispatcher can tell a
@@ -67,27 +67,28 @@ proc ::tenphasor::cli::options {command spec arguments} {
     return $result
 }
 
+# A decimal number without hexadecimal, Inf or NaN forms
+proc ::tenphasor::cli::is_number {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
 # A finite decimal number, as a double
 proc ::tenphasor::cli::number {command option value} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-            || [catch {expr {double($value)}} number] || abs($number) == Inf} {
+    if {![is_number $value] || [catch {expr {double($value)}} number] || abs($number) == Inf} {
         usage_error "$command: -$option \"$value\" is not a number"
     }
     return $number
 }
 
-# start:stop or start:stop:step, as a list of doubles; a single number is
-# a range of one point when a step is not required
-proc ::tenphasor::cli::range {command option value {with_step 0}} {
+# The points of start:stop:step, or of one number, each computed from
+# start so that no error accumulates, and at most "most" of them
+proc ::tenphasor::cli::grid {command option value most} {
     set fields [split $value :]
-    set count [llength $fields]
-    if {$count == 1 && !$with_step} {
-        set point [number $command $option $value]
-        return [list $point $point]
+    if {[llength $fields] == 1} {
+        return [list [number $command $option $value]]
     }
-    if {$count != ($with_step ? 3 : 2)} {
-        set shape [expr {$with_step ? "start:stop:step" : "start:stop"}]
-        usage_error "$command: -$option \"$value\" is not a range $shape"
+    if {[llength $fields] != 3} {
+        usage_error "$command: -$option \"$value\" is not a range start:stop:step"
     }
     set numbers {}
     foreach field $fields {
@@ -100,19 +101,10 @@ proc ::tenphasor::cli::range {command option value {with_step 0}} {
     if {$stop < $start} {
         usage_error "$command: -$option \"$value\" runs backwards"
     }
-    if {$with_step && $step <= 0} {
+    if {$step <= 0} {
         usage_error "$command: -$option \"$value\" has a step that is not positive"
     }
-    return $numbers
-}
 
-# The points of start:stop:step, each computed from start so that no error
-# accumulates, and at most "most" of them
-proc ::tenphasor::cli::grid {command option value most} {
-    if {[llength [split $value :]] == 1} {
-        return [list [number $command $option $value]]
-    }
-    lassign [range $command $option $value 1] start stop step
     set count [expr {entier(($stop - $start) / $step + 1e-9) + 1}]
     if {$count > $most} {
         usage_error "$command: -$option \"$value\" gives $count points, more than $most"

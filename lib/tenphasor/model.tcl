@@ -305,8 +305,12 @@ proc ::tenphasor::model::runs {points errors limit} {
 # The run around the least error of all, or an empty dict when no error is
 # within limit. The first of equal least errors wins.
 proc ::tenphasor::model::interval {points errors limit} {
+    Least [runs $points $errors $limit]
+}
+
+proc ::tenphasor::model::Least {runs} {
     set best {}
-    foreach run [runs $points $errors $limit] {
+    foreach run $runs {
         if {[dict size $best] == 0 || abs([dict get $run error]) < abs([dict get $best error])} {
             set best $run
         }
@@ -352,8 +356,9 @@ proc ::tenphasor::model::Flat {a b G} {
     variable flat_deg
     set points [::tenphasor::cli::grid model span [join $span :] 100000]
     set errors [lmap x $points {closed_error $a $b $G $x 4}]
-    set least [interval $points $errors $flat_deg]
-    lmap run [runs $points $errors $flat_deg] {
+    set found [runs $points $errors $flat_deg]
+    set least [Least $found]
+    lmap run $found {
         dict set run least [expr {[dict get $run low_index] == [dict get $least low_index]}]
         foreach {edge outside} {low outside_low high outside_high} {
             set beyond [dict get $run $outside]

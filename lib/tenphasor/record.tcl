@@ -1,6 +1,7 @@
 # Sizing record: reader, validation and the unit-cell rule
 
 package require Tcl 8.6
+package require tenphasor::cli
 
 namespace eval ::tenphasor::record {
     namespace export read_file validate cells set_cell
@@ -48,7 +49,7 @@ proc ::tenphasor::record::read_file {path} {
 }
 
 proc ::tenphasor::record::IsNumber {value} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+    ::tenphasor::cli::is_number $value
 }
 
 proc ::tenphasor::record::IsInteger {value} {
