@@ -16,7 +16,7 @@ The plan of ``tp_quad_gen`` was reviewed before any design work by reviewers who
      - With ``lo0`` at 47.2 percent duty and ``lo90`` at 46.4 percent (tt, 1.8 V, 27 C, 470 MHz), the rising crossings gave an ``err_90`` of +1.43 degrees, while the sine fit read -0.04 and the pulse centres 0.00. The quadrature was right, yet ``fit_agreement`` (0.3 degrees) failed.
      - high
      - We take the phase of an output at the centre of its high pulse, halfway between its rising and its falling crossing.
-     - A waveform pair in ``tests/cases`` read by both the phase reader and ``sinefit.py``, and a phase bench run at that point, in the phase bench step (not built yet).
+     - ``phase-centred-duty`` in ``tests/phase.test`` feeds outputs of 45 and 55 percent duty, centred on their quarter periods, through the bench's own control script and ``sinefit.py``, and both read no error. At tt, 1.8 V, 27 C and 470 MHz the schematic generator gives ``err_90_deg`` -0.020 and a fit gap of 0.006 degrees (``runs/phase_grid_schematic.csv``).
    * - O2
      - At tt and 860 MHz (PMOS 3.7 um) the cascade took 8.01 mW with six stages and 13.39 mW with ten, roughly 1.34 mW per extra stage, for a gain in ``err_90`` of only about 0.74 degrees per stage (from -4.63 to -1.37).
      - high
@@ -31,7 +31,7 @@ The plan of ``tp_quad_gen`` was reviewed before any design work by reviewers who
      - Locked outputs print ``period_err_ppm`` values from 0.0013 to 0.0099, which the unit check of signoff treats as figures that have lost their prefix. The ``locked`` row would then fail at each grid point.
      - medium
      - ``period_err_ppm`` is listed under ``as_printed`` for the phase bench in ``signoff/quad_gen.toml``.
-     - ``signoff run --only spec`` on the schematic generator, in the phase bench step (not built yet).
+     - Every ``signoff run`` in CI runs the phase bench on the schematic generator with ``period_err_ppm`` under ``as_printed``. Locked points print 0.2 to 20 ppm on the schematic, with a floor of about 0.5 ppm from the seven digits to which ngspice rounds each measured crossing.
    * - O5
      - ``char`` read its node load from the sizing record, but ``size`` writes that record from ``char`` results, so without a record ``char`` could do nothing but exit 2. Given a committed record at L = 0.3 um, ``char -type L -w 1.0 -l 0.15`` would load its node with about 43 fF rather than about 21 fF and be off in fc by a factor of 2.
      - medium
@@ -41,7 +41,7 @@ The plan of ``tp_quad_gen`` was reviewed before any design work by reviewers who
      - The model puts each corrector's quadrature pole at s = 2 pi fc ((aG - 1) + jG(a - b)), which crosses into the right half-plane for aG above 1. Even so, at six stages and f/fc = 1.4 the phasor error drops from 1.05 to 0.01 degrees when aG is raised from 0.8 to 1.3, favouring the stronger ring that lost lock at 470 MHz, and real inverters have G of 43 to 70 at the trip point (one corrector with inputs at VDD/2 oscillates at 609 MHz at ss, 1.62 V, 125 C and at 972 MHz at ff, 1.98 V, -40 C).
      - high
      - ``model`` reports the pole and flags unstable results, and ``char -corrector`` gives the free-running frequency. ``size`` rejects any candidate that does not lock at 0.9 x 470 MHz and 1.1 x 860 MHz at each grid point before ranking.
-     - ``model-5.1`` in ``tests/model.test``, in which ``model -a 0.12 -G 10`` reports the unstable pole 0.2 +/- j0.847059 and marks its table as forced solutions. Recomputed with ``model -stages 6 -fratio 1.4``, the error is 0.54 degrees at aG = 0.8 and -0.02 degrees at aG = 1.3 (the review read 1.05 and 0.01), so the model still rewards the unstable ring. The run at 423 MHz at ff, 1.98 V, -40 C comes in the phase bench step (not built yet).
+     - ``model-5.1`` in ``tests/model.test``, in which ``model -a 0.12 -G 10`` reports the unstable pole 0.2 +/- j0.847059 and marks its table as forced solutions. Recomputed with ``model -stages 6 -fratio 1.4``, the error is 0.54 degrees at aG = 0.8 and -0.02 degrees at aG = 1.3 (the review read 1.05 and 0.01), so the model still rewards the unstable ring. The start record locks at 423 MHz at ff, 1.98 V, -40 C with 1.89 degrees of error (``runs/phase_l1_ff_1v98_m40c_423mhz.csv``). The lock screen of ``size`` comes in the sizing study step (not built yet).
    * - L2
      - Narrowing a 1.43 um set-A NMOS to a quarter gives 0.3575 um, which no nfet_01v8 model bin accepts. Each faulted run aborted with "could not find a valid modelname", and signoff treats such a crash as a fault not caught.
      - high
@@ -56,12 +56,12 @@ The plan of ``tp_quad_gen`` was reviewed before any design work by reviewers who
      - With two cores, signoff runs a fault after the main checks and on a single core, so its grid points follow one another. At 30 s per run that adds 20 to 27 minutes to the 25 minutes of the main runs.
      - medium
      - A run on the extracted netlist is budgeted at 20 s. The phase bench work checks whether 100 points a period moves any figure by more than 0.05 degrees, and any issue that changes a bench records the wall time of a whole signoff run on this machine.
-     - The 100-point comparison in the phase bench step (not built yet), then the signoff wall time in the closing note of every issue that touches the benches.
+     - The comparison of 100 and 200 points a period at nine points (README, "Points a period"), then the signoff wall time in the closing note of every issue that touches the benches.
    * - L5
      - Each corner's own supply and temperature were overridden by the ``at`` grid, and the sigma rows only see spread around the mean. Thirty samples centred on -4.7 degrees with 0.9 degrees of spread therefore passed, and lock, settling and mean error went unchecked at 1.8 V, 27 C.
      - low
      - The corner list is the full written-out grid with tt, fs and sf at 1.8 V and 27 C added, which puts the error row at the nominal point. ``mc_locked`` and ``mc_settled`` apply to each Monte Carlo sample.
-     - The locked corner list with tt, fs and sf at 1.8 V, 27 C and the ``mc_locked`` and ``mc_settled`` rows, which every ``signoff run`` evaluates. They stay pending until the phase bench step (not built yet).
+     - The locked corner list with tt, fs and sf at 1.8 V, 27 C and the ``mc_locked`` and ``mc_settled`` rows, which every ``signoff run`` evaluates. On the schematic every sample locks within 0.63 ppm and settles within 0.0031 degrees (``runs/phase_mc_schematic.csv``). The rows stay pending until the generator is laid out.
    * - B1
      - At tt and 860 MHz (PMOS 3.7 um) six stages took 8.11 mW with no wiring, most of it crowbar current between inverters a quarter period apart, since switching the node capacitance accounts for only 0.67 mW per stage. Set A cannot be made smaller at a/b = 3.4 because set B already uses the narrowest NMOS of the kit, and with wiring and the output stage the total comes to about 8.8 to 9 mW.
      - high
@@ -71,17 +71,17 @@ The plan of ``tp_quad_gen`` was reviewed before any design work by reviewers who
      - Over supply and temperature the duty cycle spanned 42.5 to 49.6 percent at tt alone, and widening the PMOS shifted that 7-point range without narrowing it. Including fs and sf the range was 10.6 points (40.1 to 50.7 percent).
      - high
      - An output stage driven by rising edges alone (output k sets it and output k+2 resets it) ties duty to the 0/180 error. Its power and area are part of the budgets.
-     - A schematic duty sweep over tt, fs and sf at both supplies, both temperatures and both band edges, ahead of any layout, in the phase bench step (not built yet).
+     - The schematic sweep ``runs/phase_grid_schematic.csv``, in which the start record without an output stage gives 35.2 to 48.8 percent duty over the locked points of tt, fs and sf. The output stage comes next.
    * - B3
      - Because of the [1, 1, -1, -1] input, nodes 1 and 3 do not have the same waveform shape as nodes 0 and 2, and the pulse-centre phases still differed from the sine fit by 0.34 to 3.1 degrees. One of those gaps, 1.94 degrees, came at tt, 1.98 V, -40 C and 470 MHz, where the error row passes.
      - high
      - Both methods now measure the output stage, which gives all four outputs one sharp rectangular shape. The 0.3 degree limit is unchanged.
-     - ``sinefit.py`` on the schematic phase bench at tt, 1.98 V, -40 C and 470 MHz, in the phase bench step (not built yet).
+     - ``sinefit.py`` runs after every phase bench run. At tt, 1.98 V, -40 C and 470 MHz the start record's corrector outputs (39.1 and 41.4 percent duty) give a fit gap of 0.15 degrees, and over the grid the gap reaches 1.13 degrees at ff, 1.98 V, -40 C, 470 MHz (``runs/phase_grid_schematic.csv``). The output stage comes next.
    * - B4
      - Loading ``libs.tech/ngspice/sky130.lib.spice`` costs 24 s, where the combined library used by signoff loads in 5.6 s, and results from the two libraries are 3.3 percent apart in power and 0.3 degrees apart in ``err_90``.
      - low
      - The tool's corner header loads the combined library.
-     - ``tenphasor bench`` compared with the ``spec/values.csv`` of signoff at tt, in the phase bench step (not built yet).
+     - ``tenphasor bench`` and ``signoff sim`` at tt, 1.8 V, 27 C and 860 MHz give the same phase figures and power to the digits signoff prints (README, "Phase bench").
 
 Second review
 -------------
@@ -101,9 +101,28 @@ Cases raised by a second reading of the plan, with the runs made on them. The ru
      - A corrector ring that injection dominates but does not quench could leave a tone beside the input, such as 705 MHz beside 470 MHz, so that edges alternate by some degrees from one period to the next. Eight-period means of phase and period and the four-period settle figure all average it away, so every row would pass. The runs did not show it on the start record. The per-period spread stayed under 1e-8 degrees at tt, ff 1.98 V -40 C, ss 1.62 V 125 C and fs 1.98 V 125 C at both band edges, except at ss, 1.62 V, 125 C and 860 MHz, where the cascade did not lock at all (outputs near 662 to 684 MHz), which the ``locked`` row catches.
      - medium
      - The phase bench works out each signed error for every period of the window as well, and prints the largest spread (max minus min) as a figure, held by a project row at 0.2 degrees at every grid point and Monte Carlo sample.
-     - Phase bench step (not built yet). The case stands in the reason of the ``tenphasor:bench:phase`` pending row.
+     - ``spread_deg`` of the phase bench and the project's rows ``locked_spread`` and ``mc_locked_spread``. ``phase-spread`` and ``phase-spread-order`` in ``tests/phase.test`` read a +1/-1 degree pattern as a spread of 2 degrees with a mean of 0. On the schematic the spread stays under 0.090 degrees at every locked grid point and under 0.0031 degrees in the Monte Carlo.
    * - R2
      - Every bench starts from the DC operating point, while in the receiver the correctors already free-run when the VCO starts. A ring driven near its lock limits can have more than one steady state. The runs started the cascade from running rings (inputs at VDD/2 and a current kick, rings at 680 MHz at tt, 954 MHz at ff 1.98 V -40 C and 786 MHz at fs 1.98 V 125 C) and from the alternating node pattern with uic. Every start ended locked within 0.03 degrees of the plain start, which is the step-size uncertainty at 200 points a period. The alternating pattern did not hold as a latch and free-ran within 20 ns, so no start from a held latch was simulated.
      - medium
      - The phase bench starts with the inputs at VDD/2 and the ring kicked into oscillation, then applies the sine and settles. The sizing screen also starts from the alternating node pattern.
-     - Phase bench and sizing study steps (not built yet). The case stands in the reason of the ``tenphasor:bench:phase`` pending row.
+     - ``benches/phase.sp`` ramps the supply with ``uic``, kicks the rings with the inputs at VDD/2 and starts the sine 3 periods later, so no run solves an operating point. The 30 mismatch samples of ``runs/phase_mc_schematic.csv`` all finished. The alternating start of the sizing screen comes in the sizing study step (not built yet).
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T4
+     - The CI budget assumed 16 s a run for six schematic stages, but the exploratory runs took 47 to 56 s for 30 to 40 periods at 200 points a period. With 46 grid runs, 30 samples and 3 stretch runs on two cores and then 46 ``narrow_set_a`` runs on one core, that is 78 minutes at 55 s a run, and still 61 minutes at the shortest window.
+     - medium
+     - The phase bench runs 28 input periods (3 free-running, 16 settling, 8 measured and 1 for the last falling edges) at 100 points a period, once 200 points were shown to move no figure of a locked point by more than 0.05 degrees. The run time of one run and of the whole signoff run are measured.
+     - One run of the start record at tt, 1.8 V, 27 C and 860 MHz takes 13.0 s on one thread on the schematic (median of 5). The whole ``signoff run`` took 191 s on this 8-core machine, against the budget of 15 minutes on 8 cores and 50 on 2, with 99 phase bench runs and no fault that simulates yet. The comparison of 100 and 200 points is in the README ("Points a period"). Runs on the extracted generator come with its layout.
+

@@ -1,0 +1,467 @@
+# tenphasor bench: the phase bench at one point, a sweep or a Monte Carlo
+
+package require Tcl 8.6
+package require tenphasor::cli
+package require tenphasor::spice
+
+namespace eval ::tenphasor::bench {
+    namespace export main worst statistics
+
+    variable deck benches/phase.sp
+    variable post benches/sinefit.py
+    variable limits signoff/quad_gen.limits.toml
+    variable cells {tp_inv_l tp_inv_s tp_inv_c tp_quad_corrector tp_quad_gen}
+
+    # Figures in print order, with the sense of their worst
+    variable figures {
+        err_90_deg      signed
+        err_180_deg     signed
+        err_270_deg     signed
+        err_max_deg     max
+        duty_min_pct    min
+        duty_max_pct    max
+        swing_min_pct   min
+        power_mw        max
+        period_err_ppm  max
+        settle_deg      max
+        spread_deg      max
+        fit_err_90_deg  signed
+        fit_err_180_deg signed
+        fit_err_270_deg signed
+        fit_gap_deg     max
+    }
+
+    variable spec {
+        corner {value tt}
+        vdd    {value ""}
+        temp   {value ""}
+        f      {value ""}
+        mc     {value 0}
+        seed   {value 1}
+        sweep  {flag}
+        jobs   {value ""}
+        points {value 100}
+        record {value ""}
+        keep   {path ""}
+    }
+}
+
+# The worst of a list of values in a figure's sense, as its index, or -1
+# for an empty list. A signed figure's worst is the largest magnitude.
+proc ::tenphasor::bench::worst {sense values} {
+    set best -1
+    set index 0
+    foreach value $values {
+        switch -- $sense {
+            signed  {set key [expr {abs($value)}]}
+            max     {set key $value}
+            min     {set key [expr {-$value}]}
+            default {return -code error "unknown sense \"$sense\""}
+        }
+        if {$best < 0 || $key > $chosen} {
+            set best $index
+            set chosen $key
+        }
+        incr index
+    }
+    return $best
+}
+
+# Mean and sample standard deviation (N - 1), as signoff takes them
+proc ::tenphasor::bench::statistics {values} {
+    set count [llength $values]
+    if {$count == 0} {
+        return -code error "no values"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    if {$count < 2} {
+        return [list $mean 0.0]
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+proc ::tenphasor::bench::Options {arguments} {
+    variable spec
+    variable limits
+    set options [::tenphasor::cli::options bench $spec $arguments]
+    dict with options {}
+    set usage ::tenphasor::cli::usage_error
+
+    # Corners
+    set locked [::tenphasor::spice::corners $limits]
+    if {$sweep} {
+        foreach name {vdd temp} {
+            if {[dict get $options $name] ne ""} {
+                $usage "bench: -$name sets one corner, and -sweep runs every locked corner"
+            }
+        }
+        if {[lsearch $arguments -corner] >= 0} {
+            $usage "bench: -corner names one corner, and -sweep runs every locked corner"
+        }
+        set chosen $locked
+    } elseif {[dict exists $locked $corner]} {
+        foreach name {vdd temp} {
+            if {[dict get $options $name] ne ""} {
+                $usage "bench: corner $corner sets its own supply and temperature, so -$name does not apply"
+            }
+        }
+        set chosen [dict create $corner [dict get $locked $corner]]
+    } elseif {$corner in $::tenphasor::spice::processes} {
+        set supply [expr {$vdd eq "" ? 1.8 : [::tenphasor::cli::number bench vdd $vdd]}]
+        set heat [expr {$temp eq "" ? 27 : [::tenphasor::cli::number bench temp $temp]}]
+        if {$supply <= 0} {
+            $usage "bench: -vdd \"$vdd\" is not a positive supply"
+        }
+        set name [format %s_%gv_%gc $corner $supply $heat]
+        set chosen [dict create $name [dict create name $name process $corner \
+            vdd $supply temp $heat res typ cap typ]]
+    } else {
+        $usage "bench: unknown process or corner \"$corner\", expected one of\
+            [join $::tenphasor::spice::processes {, }] or a corner of $limits"
+    }
+
+    # Frequencies
+    if {$f eq ""} {
+        set frequencies [expr {$sweep ? [::tenphasor::spice::frequencies $limits] : {860e6}}]
+    } else {
+        set frequencies {}
+        foreach value [split $f ,] {
+            set number [::tenphasor::cli::number bench f [string trim $value]]
+            if {$number <= 0} {
+                $usage "bench: -f \"$value\" is not a positive frequency"
+            }
+            lappend frequencies $number
+        }
+    }
+
+    # Samples, seeds, points and jobs
+    if {![regexp {^[0-9]{1,6}$} $mc]} {
+        $usage "bench: -mc \"$mc\" is not a count of samples"
+    }
+    if {![regexp {^[0-9]{1,9}$} $seed] || $seed == 0} {
+        $usage "bench: -seed \"$seed\" is not a positive integer"
+    }
+    if {![regexp {^[0-9]{1,4}$} $points] || $points < 20} {
+        $usage "bench: -points \"$points\" is not a whole number of steps a period, at least 20"
+    }
+    if {$jobs eq ""} {
+        set jobs [Cores]
+    } elseif {![regexp {^[0-9]{1,4}$} $jobs] || $jobs < 1} {
+        $usage "bench: -jobs \"$jobs\" is not a positive count"
+    }
+    if {$record ne "" && ![regexp {^[A-Za-z0-9][\w.-]*$} $record]} {
+        $usage "bench: -record \"$record\" is not a plain file name"
+    }
+    scan $mc %d mc
+    scan $seed %d seed
+    scan $points %d points
+    scan $jobs %d jobs
+
+    set points_list {}
+    dict for {name corner} $chosen {
+        foreach frequency $frequencies {
+            if {$mc == 0} {
+                lappend points_list [list $name $corner $frequency ""]
+            }
+            for {set index 0} {$index < $mc} {incr index} {
+                lappend points_list [list $name $corner $frequency [expr {$seed + $index}]]
+            }
+        }
+    }
+    if {$keep ne "" && [llength $points_list] > 1} {
+        $usage "bench: -keep writes the waveforms of one run, and this asks for [llength $points_list]"
+    }
+    return [dict create runs $points_list jobs $jobs points $points record $record \
+        keep $keep mc $mc]
+}
+
+proc ::tenphasor::bench::Cores {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}
+
+# Label of one run, also its folder name
+proc ::tenphasor::bench::Label {name frequency seed} {
+    set label [format %s_%gmhz $name [expr {$frequency / 1e6}]]
+    if {$seed ne ""} {
+        append label _sample_$seed
+    }
+    return $label
+}
+
+# Folder, deck and job script of one run
+proc ::tenphasor::bench::Prepare {base run points} {
+    variable deck
+    variable post
+    variable cells
+    lassign $run name corner frequency seed
+    set folder [file join $base [Label $name $frequency $seed]]
+    ::tenphasor::spice::folder $folder
+
+    set title [format "phase bench at %s, %g V, %g C, %g MHz" $name \
+        [dict get $corner vdd] [dict get $corner temp] [expr {$frequency / 1e6}]]
+    if {$seed ne ""} {
+        append title ", mismatch sample seed $seed"
+    }
+    set netlists [lmap cell $cells {file join cells $cell.spice}]
+    foreach path [list $deck $post {*}$netlists] {
+        if {![file readable $path]} {
+            return -code error "bench: cannot read $path"
+        }
+    }
+    ::tenphasor::spice::write_deck $folder $title \
+        [::tenphasor::spice::header $corner $seed] $netlists $deck \
+        [dict create f $frequency npp $points]
+
+    set root [pwd]
+    set script [file join $folder job.sh]
+    set channel [open $script w]
+    puts $channel "cd [list $folder] || exit 1"
+    puts $channel "ngspice -b run.sp >run.log 2>&1 || exit 3"
+    puts $channel "cd [list $root] || exit 1"
+    puts $channel "SIGNOFF_DIR=[list $folder] OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1\
+        python3 [list $post] [list $folder] >[list [file join $folder post.log]] 2>&1 || exit 4"
+    close $channel
+    return [list $folder $script]
+}
+
+# Figures of a finished run, or an error naming the log
+proc ::tenphasor::bench::Read {folder status} {
+    variable figures
+    set log [file join $folder run.log]
+    set postlog [file join $folder post.log]
+    if {![file exists $log]} {
+        return -code error "no log in $folder"
+    }
+    set text [::tenphasor::spice::Slurp $log]
+    set errors [::tenphasor::spice::errors $text]
+    if {$status == 3 || [llength $errors] > 0} {
+        set first [expr {[llength $errors] ? [lindex $errors 0] : "ngspice exited with an error"}]
+        return -code error "$first, see $log"
+    }
+    if {$status == 4} {
+        set lines [::tenphasor::spice::errors [::tenphasor::spice::Slurp $postlog]]
+        set first [expr {[llength $lines] ? [lindex $lines 0] : "the sine fit failed"}]
+        return -code error "$first, see $postlog"
+    }
+    if {$status != 0} {
+        return -code error "the run exited with $status, see $log"
+    }
+    set found [dict merge [::tenphasor::spice::figures $text] \
+        [::tenphasor::spice::figures [::tenphasor::spice::Slurp $postlog]]]
+    set result [dict create]
+    dict for {name sense} $figures {
+        set where [expr {[string match fit_* $name] ? $postlog : $log}]
+        if {![dict exists $found $name]} {
+            return -code error "no figure $name, see $where"
+        }
+        set value [dict get $found $name]
+        if {$value eq "garbled"} {
+            return -code error "figure $name is not a number, see $where"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc ::tenphasor::bench::Finished {key status} {
+    variable State
+    lassign [dict get $State(prepared) $key] folder - run
+    incr State(finished)
+    if {[catch {Read $folder $status} result]} {
+        dict set State(results) $key [dict create error $result]
+        set line "failed: $result"
+    } else {
+        dict set State(results) $key $result
+        set line [format "err_max %.3f deg, duty %.2f to %.2f %%, swing %.1f %%, %.3f mW, %.3g ppm" \
+            [dict get $result err_max_deg] [dict get $result duty_min_pct] \
+            [dict get $result duty_max_pct] [dict get $result swing_min_pct] \
+            [dict get $result power_mw] [dict get $result period_err_ppm]]
+    }
+    if {$State(total) > 1} {
+        lassign $run name - frequency seed
+        puts [format "\[%d/%d\] %s: %s" $State(finished) $State(total) \
+            [Where $name $frequency $seed] $line]
+        flush stdout
+    }
+}
+
+proc ::tenphasor::bench::Where {name frequency seed} {
+    set text [format "%s, %g MHz" $name [expr {$frequency / 1e6}]]
+    if {$seed ne ""} {
+        append text ", seed $seed"
+    }
+    return $text
+}
+
+proc ::tenphasor::bench::Value {value} {
+    return [format %.6g $value]
+}
+
+# Worst of every figure over a set of keys, with where it was seen
+proc ::tenphasor::bench::Summary {keys heading} {
+    variable State
+    variable figures
+    puts $heading
+    dict for {name sense} $figures {
+        set values [lmap key $keys {dict get $State(results) $key $name}]
+        set index [worst $sense $values]
+        lassign [dict get $State(prepared) [lindex $keys $index]] - - run
+        lassign $run corner - frequency seed
+        puts [format "  %-16s %12s  at %s" $name [Value [lindex $values $index]] \
+            [Where $corner $frequency $seed]]
+    }
+}
+
+proc ::tenphasor::bench::Csv {path command results order} {
+    variable figures
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    fconfigure $channel -translation lf
+    puts $channel "# $command"
+    puts $channel "# [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S} -timezone :UTC] UTC"
+    puts $channel [join [list corner process vdd_v temp_c res cap f_hz seed \
+        {*}[dict keys $figures] status] ,]
+    foreach key $order {
+        lassign $key - run
+        lassign $run name corner frequency seed
+        set row [list $name [dict get $corner process] [dict get $corner vdd] \
+            [dict get $corner temp] [dict get $corner res] [dict get $corner cap] \
+            [format %g $frequency] $seed]
+        set result [dict get $results [lindex $key 0]]
+        if {[dict exists $result error]} {
+            lappend row {*}[lrepeat [dict size $figures] ""] \
+                "\"failed: [string map {\" '} [dict get $result error]]\""
+        } else {
+            foreach name [dict keys $figures] {
+                lappend row [Value [dict get $result $name]]
+            }
+            lappend row ok
+        }
+        puts $channel [join $row ,]
+    }
+    close $channel
+}
+
+proc ::tenphasor::bench::main {arguments} {
+    variable State
+    variable figures
+    variable limits
+    set settings [Options $arguments]
+    dict with settings {}
+
+    # Run folders and job scripts
+    set base [file join build runs phase]
+    file mkdir $base
+    array unset State
+    set State(prepared) [dict create]
+    set State(results) [dict create]
+    set State(finished) 0
+    set State(total) [llength $runs]
+    set scripts {}
+    set order {}
+    set key 0
+    foreach run $runs {
+        lassign [Prepare $base $run $points] folder script
+        dict set State(prepared) $key [list $folder $script $run]
+        lappend scripts $key $script
+        lappend order [list $key $run]
+        incr key
+    }
+    ::tenphasor::spice::pool $scripts $jobs ::tenphasor::bench::Finished
+
+    # Figures of one run, or the worst of each and the Monte Carlo statistics
+    set good {}
+    set failed {}
+    dict for {key result} $State(results) {
+        if {[dict exists $result error]} {
+            lappend failed $key
+        } else {
+            lappend good $key
+        }
+    }
+    set good [lsort -integer $good]
+    set failed [lsort -integer $failed]
+    if {$State(total) == 1 && [llength $good] == 1} {
+        dict for {name value} [dict get $State(results) 0] {
+            puts "$name = [Value $value]"
+        }
+    } elseif {[llength $good] > 0} {
+        # Unlocked runs are listed apart, since their phase figures swamp
+        # the worst of the locked ones.
+        set limit [::tenphasor::spice::bound $limits locked max]
+        set locked {}
+        set unlocked {}
+        foreach key $good {
+            if {[dict get $State(results) $key period_err_ppm] > $limit} {
+                lappend unlocked $key
+            } else {
+                lappend locked $key
+            }
+        }
+        puts ""
+        puts "not locked (period error over $limit ppm): [llength $unlocked] of [llength $good] runs"
+        foreach key $unlocked {
+            lassign [dict get $State(prepared) $key] - - run
+            lassign $run name - frequency seed
+            puts [format "  %s, %s ppm, err_max %s deg" [Where $name $frequency $seed] \
+                [Value [dict get $State(results) $key period_err_ppm]] \
+                [Value [dict get $State(results) $key err_max_deg]]]
+        }
+        if {[llength $locked] > 0} {
+            puts ""
+            Summary $locked "worst of [llength $locked] locked runs"
+        }
+    }
+    if {$mc > 0 && [llength $good] > 0} {
+        set groups [dict create]
+        foreach key $good {
+            lassign [dict get $State(prepared) $key] - - run
+            lassign $run name - frequency
+            dict lappend groups [list $name $frequency] $key
+        }
+        dict for {group keys} $groups {
+            lassign $group name frequency
+            puts ""
+            puts "Monte Carlo at [Where $name $frequency {}], [llength $keys] samples"
+            dict for {figure sense} $figures {
+                set values [lmap key $keys {dict get $State(results) $key $figure}]
+                lassign [statistics $values] mean sigma
+                set index [worst $sense $values]
+                puts "${figure}_mean = [Value $mean]"
+                puts "${figure}_sigma = [Value $sigma]"
+                puts "${figure}_worst = [Value [lindex $values $index]]"
+            }
+        }
+    }
+
+    # Waveforms and record
+    if {$keep ne "" && [llength $good] == 1} {
+        file mkdir $keep
+        lassign [dict get $State(prepared) 0] folder
+        file copy -force [file join $folder phase_waves.txt] [file join $keep waves.txt]
+    }
+    if {$record ne ""} {
+        set path [file join runs $record.csv]
+        Csv $path "tenphasor bench [join $arguments { }]" $State(results) $order
+        puts "record: $path"
+    }
+
+    if {[llength $failed] > 0} {
+        set messages {}
+        foreach key $failed {
+            lassign [dict get $State(prepared) $key] - - run
+            lassign $run name - frequency seed
+            lappend messages "[Where $name $frequency $seed]: [dict get $State(results) $key error]"
+        }
+        return -code error "[llength $failed] of $State(total) runs failed: [join $messages {; }]"
+    }
+}
+
+package provide tenphasor::bench 0.1

@@ -1,0 +1,348 @@
+# ngspice runs: corner header, run folders, the job pool and the figure reader
+
+package require Tcl 8.6
+
+namespace eval ::tenphasor::spice {
+    namespace export models header folder write_deck figures errors pool corners frequencies bound
+
+    variable library sky130A/libs.tech/combined/sky130.lib.spice
+    variable processes {tt ss ff fs sf}
+
+    # The same start-up as signoff's runs, so that both read one netlist alike
+    variable init {
+        set num_threads=1
+        set ng_nomodcheck
+        set norefvalue
+        set numdgt=10
+        set ngbehavior=hsa
+    }
+
+    # Lines that void a run
+    variable failure {(?n)^\s*(Error|ERROR|Fatal|FATAL)\y(?!\s*=)|^\s*error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|could not find a valid modelname|^Too (few|many) parameters for subcircuit}
+}
+
+proc ::tenphasor::spice::Fail {message} {
+    return -code error -errorcode {TENPHASOR USAGE} $message
+}
+
+proc ::tenphasor::spice::Slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::tenphasor::spice::Write {path text} {
+    set channel [open $path w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# The cards of one section of the kit's combined library, with whole paths
+# and called sections written out. The kit pairs its passive corners with
+# typical transistors only, so a res/cap corner is swapped in by name.
+proc ::tenphasor::spice::models {process mismatch {res typ} {cap typ}} {
+    variable library
+    variable processes
+    global env
+    if {$process ni $processes} {
+        Fail "unknown process \"$process\", expected one of [join $processes {, }]"
+    }
+    if {($res eq "typ") != ($cap eq "typ") || $res ni {typ low high} || $cap ni {typ low high}} {
+        Fail "res \"$res\" and cap \"$cap\" must both be typ, or each low or high"
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        Fail "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) $library]
+    if {![file readable $path]} {
+        Fail "no model library at $path"
+    }
+    set section [expr {$mismatch ? "${process}_mm" : $process}]
+    set lines [Section $path $section]
+    if {$res ne "typ"} {
+        set text [join $lines \n]
+        if {[string first res_nom $text] < 0} {
+            Fail "section $section of $path names no passive corner to replace"
+        }
+        set text [string map [list res_nom res_$res cap_nom cap_$cap \
+            res_typical__cap_typical res_${res}__cap_$cap] $text]
+        set lines [split $text \n]
+    }
+    return $lines
+}
+
+proc ::tenphasor::spice::Section {path name} {
+    set body {}
+    set inside 0
+    set found 0
+    foreach line [split [Slurp $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$inside && [lindex $words 0] eq ".lib" && [lindex $words 1] eq $name
+                && [llength $words] == 2} {
+            set inside 1
+        } elseif {$inside && [lindex $words 0] eq ".endl"} {
+            set found 1
+            break
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {!$found} {
+        Fail "no section $name in $path"
+    }
+    set lines {}
+    foreach line $body {
+        set words [string map {\" "" ' ""} [regexp -all -inline {\S+} $line]]
+        if {[string match .lib* $line]} {
+            lappend lines {*}[Section [file join [file dirname $path] [lindex $words 1]] [lindex $words 2]]
+        } elseif {[string match .include* $line]} {
+            lappend lines ".include [file join [file dirname $path] [lindex $words 1]]"
+        } elseif {[string match .* $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Models, seed, temperature and supply of one corner dict (process vdd temp
+# res cap); a seed draws one mismatch sample.
+proc ::tenphasor::spice::header {corner {seed ""}} {
+    set lines [models [dict get $corner process] [expr {$seed ne ""}] \
+        [dict get $corner res] [dict get $corner cap]]
+    lappend lines ".option seed=[expr {$seed eq "" ? 1 : $seed}]" \
+        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    return [join $lines \n]
+}
+
+# An empty run folder with its own one-thread start-up file
+proc ::tenphasor::spice::folder {path} {
+    variable init
+    file delete -force $path
+    file mkdir $path
+    set lines {}
+    foreach line [split [string trim $init] \n] {
+        lappend lines [string trim $line]
+    }
+    Write [file join $path .spiceinit] "[join $lines \n]\n"
+    return $path
+}
+
+# run.sp in the folder: title, header, cells, the deck without its title,
+# then the run's parameters, which win because ngspice keeps the last .param
+proc ::tenphasor::spice::write_deck {folder title header cells deck parameters} {
+    set text [Slurp $deck]
+    set body [join [lrange [split $text \n] 1 end] \n]
+    regsub -all -line {^\.end\s*$} $body "" body
+    set lines [list "* $title" $header]
+    foreach cell $cells {
+        lappend lines ".include [file normalize $cell]"
+    }
+    lappend lines [string trimright $body]
+    dict for {name value} $parameters {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines .end
+    return [Write [file join $folder run.sp] "[join $lines \n]\n"]
+}
+
+# Lines of a log that void its run
+proc ::tenphasor::spice::errors {text} {
+    variable failure
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -- $failure $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# Every "name = number" line of a log, as a dict of name to its last value.
+# A name printed with anything but a number is kept as "garbled".
+proc ::tenphasor::spice::figures {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            dict set found $name [expr {double($value)}]
+        } else {
+            dict set found $name garbled
+        }
+    }
+    return $found
+}
+
+# Run each job's shell script, at most "jobs" at a time. done is called
+# with the job's key and its exit status as each one ends, in the order
+# they finish.
+proc ::tenphasor::spice::pool {scripts jobs done} {
+    variable Pool
+    set Pool(todo) $scripts
+    set Pool(running) 0
+    set Pool(done) $done
+    set Pool(jobs) $jobs
+    set Pool(error) ""
+    Start
+    while {$Pool(running) > 0} {
+        vwait ::tenphasor::spice::Pool(running)
+    }
+    if {$Pool(error) ne ""} {
+        return -code error $Pool(error)
+    }
+}
+
+proc ::tenphasor::spice::Start {} {
+    variable Pool
+    while {$Pool(running) < $Pool(jobs) && [llength $Pool(todo)] > 0
+            && $Pool(error) eq ""} {
+        set Pool(todo) [lassign $Pool(todo) key script]
+        set channel [open |[list bash $script 2>@1] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list ::tenphasor::spice::Drain $channel $key]
+        incr Pool(running)
+    }
+}
+
+proc ::tenphasor::spice::Drain {channel key} {
+    variable Pool
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    if {[catch {{*}$Pool(done) $key $status} message] && $Pool(error) eq ""} {
+        set Pool(error) $message
+    }
+    incr Pool(running) -1
+    Start
+}
+
+# Corner dicts of a limits file, by name, from its [[corner]] tables
+proc ::tenphasor::spice::corners {path} {
+    if {![file readable $path]} {
+        Fail "no limits file $path"
+    }
+    set found [dict create]
+    set current ""
+    set number 0
+    foreach line [split [Slurp $path] \n] {
+        incr number
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
+            Corner $path $found $current
+            set current [expr {$table eq "corner" ? [dict create line $number] : ""}]
+            continue
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*("([^"]*)"|[-+0-9.eE]+)$} $line -> key value text]} {
+            Fail "$path line $number: cannot read \"$line\" in a corner"
+        }
+        if {$key ni {name process vdd temp res cap}} {
+            Fail "$path line $number: unknown corner key \"$key\""
+        }
+        dict set current $key [expr {[string index $value 0] eq "\"" ? $text : $value}]
+    }
+    Corner $path $found $current
+    if {[dict size $found] == 0} {
+        Fail "$path has no corners"
+    }
+    return $found
+}
+
+proc ::tenphasor::spice::Corner {path foundName current} {
+    upvar 1 found found
+    if {$current eq ""} {
+        return
+    }
+    foreach key {name process vdd temp} {
+        if {![dict exists $current $key]} {
+            Fail "$path line [dict get $current line]: corner without $key"
+        }
+    }
+    foreach key {vdd temp} {
+        if {![string is double -strict [dict get $current $key]]} {
+            Fail "$path line [dict get $current line]: corner $key \"[dict get $current $key]\" is not a number"
+        }
+    }
+    foreach key {res cap} {
+        if {![dict exists $current $key]} {
+            dict set current $key typ
+        }
+    }
+    set name [dict get $current name]
+    if {[dict exists $found $name]} {
+        Fail "$path: corner $name is given twice"
+    }
+    dict unset current line
+    dict set found $name $current
+}
+
+# Every frequency of the rows' at = {f = ...}, in ascending order
+proc ::tenphasor::spice::frequencies {path} {
+    set found {}
+    foreach {- list} [regexp -all -inline {(?n)^\s*at\s*=\s*\{\s*f\s*=\s*([^\}]*)\}} [Slurp $path]] {
+        foreach value [split [string trim $list {[] }] ,] {
+            set value [string trim $value]
+            if {![string is double -strict $value] || $value <= 0} {
+                Fail "$path: frequency \"$value\" is not a positive number"
+            }
+            lappend found [expr {double($value)}]
+        }
+    }
+    if {[llength $found] == 0} {
+        Fail "$path has no frequencies"
+    }
+    return [lsort -real -unique $found]
+}
+
+# The max or min of one [[spec]] row of a limits file, by the row's name
+proc ::tenphasor::spice::bound {path row key} {
+    if {![file readable $path]} {
+        Fail "no limits file $path"
+    }
+    set current ""
+    set found ""
+    foreach line [split [Slurp $path] \n] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
+            set current ""
+            set inside [expr {$table eq "spec"}]
+            continue
+        }
+        if {![info exists inside] || !$inside} {
+            continue
+        }
+        if {[regexp {^name\s*=\s*"([^"]*)"$} $line -> name]} {
+            set current $name
+        } elseif {$current eq $row && [regexp "^$key\\s*=\\s*(\\S+)\$" $line -> value]} {
+            if {$found ne ""} {
+                Fail "$path: row $row gives $key twice"
+            }
+            if {![string is double -strict $value]} {
+                Fail "$path: row $row has $key \"$value\", which is not a number"
+            }
+            set found $value
+        }
+    }
+    if {$found eq ""} {
+        Fail "$path: no row $row with a $key"
+    }
+    return $found
+}
+
+package provide tenphasor::spice 0.1

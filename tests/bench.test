@@ -1,0 +1,213 @@
+# tenphasor bench: command line, worst-case picks, statistics and run reading
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set tool [file join $root bin tenphasor]
+lappend auto_path [file join $root lib]
+source [file join $root tests helpers.tcl]
+package require tenphasor::bench
+
+proc refused {pattern args} {
+    global tool
+    lassign [run $tool bench {*}$args] status out err
+    set err [string trimright $err \n]
+    list $status [llength [split $err \n]] [string match "tenphasor: bench: $pattern" $err] $out
+}
+
+# A finished run folder with the given logs and exit status, as the reader sees it
+proc finished {folder log {post ""}} {
+    set path [makeDirectory $folder]
+    foreach {name text} [list run.log $log post.log $post] {
+        set channel [open [file join $path $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $path
+}
+
+proc good_log {} {
+    join {
+        "err_90_deg = 1.0"
+        "err_180_deg = -0.5"
+        "err_270_deg = 0.25"
+        "err_max_deg = 1.0"
+        "duty_min_pct = 48.0"
+        "duty_max_pct = 52.0"
+        "swing_min_pct = 97.0"
+        "power_mw = 7.5"
+        "period_err_ppm = 0.6"
+        "settle_deg = 0.001"
+        "spread_deg = 0.002"
+    } \n
+}
+
+proc good_post {} {
+    join {
+        "fit_err_90_deg = 1.01"
+        "fit_err_180_deg = -0.49"
+        "fit_err_270_deg = 0.26"
+        "fit_gap_deg = 0.01"
+    } \n
+}
+
+# Refused command lines, before anything runs
+test bench-1.1 {an unknown process or corner} -body {
+    refused {unknown process or corner "nokit"*} -corner nokit
+} -result {2 1 1 {}}
+
+test bench-1.2 {-f that is not a positive number} -body {
+    list [refused {-f "0" is not a positive frequency} -f 0] \
+        [refused {-f "-860e6" is not a positive frequency} -f -860e6] \
+        [refused {-f "fast" is not a number} -f fast] \
+        [refused {-f "" is not a number} -f 470e6,,860e6]
+} -result [lrepeat 4 {2 1 1 {}}]
+
+test bench-1.3 {-mc negative or fractional} -body {
+    list [refused {-mc "-1" is not a count of samples} -mc -1] \
+        [refused {-mc "1.5" is not a count of samples} -mc 1.5]
+} -result [lrepeat 2 {2 1 1 {}}]
+
+test bench-1.4 {-seed not an integer} -body {
+    list [refused {-seed "2.5" is not a positive integer} -seed 2.5] \
+        [refused {-seed "x" is not a positive integer} -seed x]
+} -result [lrepeat 2 {2 1 1 {}}]
+
+test bench-1.5 {a locked corner sets its own supply} -body {
+    refused {corner ss_1v62_125c sets its own supply*} -corner ss_1v62_125c -vdd 1.8
+} -result {2 1 1 {}}
+
+test bench-1.6 {a bad option} -body {
+    refused {unknown option "-frequency"} -frequency 860e6
+} -result {2 1 1 {}}
+
+test bench-1.7 {-sweep takes no single corner} -body {
+    refused {-corner names one corner*} -sweep -corner tt
+} -result {2 1 1 {}}
+
+test bench-1.8 {-keep with more than one run} -body {
+    refused {-keep writes the waveforms of one run*} -mc 2 -keep [temporaryDirectory]
+} -result {2 1 1 {}}
+
+# Worst of each sense, in both orders
+test bench-2.1 {a signed figure's worst is its largest magnitude, either sign first} -body {
+    list [::tenphasor::bench::worst signed {-0.8 0.5}] \
+        [::tenphasor::bench::worst signed {0.5 -0.8}] \
+        [::tenphasor::bench::worst signed {0.3 0.7}] \
+        [::tenphasor::bench::worst signed {0.7 0.3}]
+} -result {0 1 1 0}
+
+test bench-2.2 {least and greatest, both orders} -body {
+    list [::tenphasor::bench::worst min {46.9 53.1}] \
+        [::tenphasor::bench::worst min {53.1 46.9}] \
+        [::tenphasor::bench::worst max {46.9 53.1}] \
+        [::tenphasor::bench::worst max {53.1 46.9}] \
+        [::tenphasor::bench::worst max {}]
+} -result {0 1 1 0 -1}
+
+test bench-2.3 {statistics against a hand calculation} -body {
+    lassign [::tenphasor::bench::statistics {1 2 3 4}] mean sigma
+    format "%.6f %.6f" $mean $sigma
+} -result {2.500000 1.290994}
+
+# Reading a finished run
+test bench-3.1 {a good run gives all fifteen figures} -body {
+    set folder [finished good [good_log] [good_post]]
+    set figures [::tenphasor::bench::Read $folder 0]
+    list [dict size $figures] [dict get $figures err_270_deg] [dict get $figures fit_gap_deg]
+} -result {15 0.25 0.01}
+
+test bench-3.2 {a missing figure names the log} -body {
+    set folder [finished missing [regsub -line {^spread_deg.*$} [good_log] ""] [good_post]]
+    ::tenphasor::bench::Read $folder 0
+} -returnCodes error -match glob -result {no figure spread_deg, see */missing/run.log}
+
+test bench-3.3 {a NaN figure fails} -body {
+    set folder [finished nan [regsub -line {^power_mw.*$} [good_log] "power_mw = nan"] [good_post]]
+    ::tenphasor::bench::Read $folder 0
+} -returnCodes error -match glob -result {figure power_mw is not a number, see */nan/run.log}
+
+test bench-3.4 {an ngspice error names the log} -body {
+    set folder [finished broken "Error: phase bench: lo90 has 0 rising crossings at VDD/2 in the window\n"]
+    ::tenphasor::bench::Read $folder 3
+} -returnCodes error -match glob -result {Error: phase bench: lo90 has 0 rising*, see */broken/run.log}
+
+test bench-3.5 {a failed fit names its log} -body {
+    set folder [finished nofit [good_log] "Error: sinefit: lo0 is flat\n"]
+    ::tenphasor::bench::Read $folder 4
+} -returnCodes error -match glob -result {Error: sinefit: lo0 is flat, see */nofit/post.log}
+
+test bench-3.6 {a missing fit figure fails even when the run exited 0} -body {
+    set folder [finished nogap [good_log] [regsub -line {^fit_gap_deg.*$} [good_post] ""]]
+    ::tenphasor::bench::Read $folder 0
+} -returnCodes error -match glob -result {no figure fit_gap_deg, see */nogap/post.log}
+
+# The locked row's bound, read from a limits file
+proc limits_file {name text} {
+    set path [file join [temporaryDirectory] $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test bench-5.1 {the locked row's max comes from the limits file} -body {
+    ::tenphasor::spice::bound [file join $root signoff quad_gen.limits.toml] locked max
+} -result 100
+
+test bench-5.2 {a row without the bound fails} -body {
+    set path [limits_file nomax.toml "\[\[spec\]\]\nname = \"locked\"\nmin = 3\n"]
+    ::tenphasor::spice::bound $path locked max
+} -returnCodes error -match glob -result {*no row locked with a max}
+
+test bench-5.3 {a garbled bound fails} -body {
+    set path [limits_file garbled.toml "\[\[spec\]\]\nname = \"locked\"\nmax = 1oo\n"]
+    ::tenphasor::spice::bound $path locked max
+} -returnCodes error -match glob -result {*row locked has max "1oo", which is not a number}
+
+test bench-5.4 {the bound of another row is not taken} -body {
+    set path [limits_file other.toml "\[\[spec\]\]\nname = \"settled\"\nmax = 0.2\n\n\[\[spec\]\]\nname = \"locked\"\nmax = 100\n"]
+    ::tenphasor::spice::bound $path locked max
+} -result 100
+
+# Corners and frequencies of the limits file
+test bench-6.1 {every locked corner with its res/cap corner} -body {
+    set corners [::tenphasor::spice::corners [file join $root signoff quad_gen.limits.toml]]
+    list [dict size $corners] [dict get $corners ss_1v62_m40c] \
+        [::tenphasor::spice::frequencies [file join $root signoff quad_gen.limits.toml]]
+} -result {23 {name ss_1v62_m40c process ss vdd 1.62 temp -40 res high cap high} {470000000.0 665000000.0 860000000.0}}
+
+test bench-6.2 {a corner without a supply fails} -body {
+    set path [limits_file novdd.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\n"]
+    ::tenphasor::spice::corners $path
+} -returnCodes error -match glob -result {*corner without vdd}
+
+test bench-6.3 {a garbled corner line fails} -body {
+    set path [limits_file garbled_corner.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8 V\ntemp = 27\n"]
+    ::tenphasor::spice::corners $path
+} -returnCodes error -match glob -result {*cannot read "vdd = 1.8 V" in a corner}
+
+test bench-6.4 {a frequency that is not positive fails} -body {
+    set path [limits_file badf.toml "\[\[spec\]\]\nname = \"x\"\nat = {f = \[470e6, -1\]}\n"]
+    ::tenphasor::spice::frequencies $path
+} -returnCodes error -match glob -result {*frequency "-1" is not a positive number}
+
+test bench-6.5 {the model section of an unknown process fails} -body {
+    ::tenphasor::spice::models nokit 0
+} -returnCodes error -match glob -result {unknown process "nokit"*}
+
+test bench-6.6 {a mismatch header takes the kit's _mm section and the seed} -body {
+    set header [::tenphasor::spice::header {process tt vdd 1.8 temp 27 res typ cap typ} 7]
+    list [regexp {MC_MM_SWITCH=1} $header] [regexp -line {^\.option seed=7$} $header] \
+        [regexp -line {^\.param vdd=1.8$} $header] [regexp {\.lib} $header]
+} -result {1 1 1 0}
+
+# One whole run of the schematic generator
+test bench-4.1 {tt, 860 MHz prints every figure once and exits 0} -body {
+    lassign [run $tool bench -corner tt -f 860e6] status out err
+    set names [regexp -all -inline -line {^\w+(?= = [-+0-9.e]+$)} $out]
+    list $status [llength $names] [llength [lsort -unique $names]] $err
+} -result {0 15 15 {}}
+
+cleanupTests

@@ -1,0 +1,202 @@
+# Phase bench decks driven by ideal PWL outputs in place of tp_quad_gen
+
+namespace eval ::phase_waves {
+    variable bench [file join [file dirname [file dirname [file dirname \
+        [file normalize [info script]]]]] benches phase.sp]
+    variable outputs {lo0 lo90 lo180 lo270}
+    variable edge 20e-12
+    variable init {
+        set num_threads=1
+        set ng_nomodcheck
+        set norefvalue
+        set numdgt=10
+        set ngbehavior=hsa
+    }
+}
+
+# The parameter lines, the .tran line and the control block of the bench, as
+# they stand in benches/phase.sp
+proc ::phase_waves::bench_parts {} {
+    variable bench
+    set channel [open $bench r]
+    set text [read $channel]
+    close $channel
+
+    set parameters {}
+    set tran ""
+    set control {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.control\s*$} $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend control $line
+            if {[regexp {^\.endc\s*$} $line]} {
+                set inside 0
+            }
+        } elseif {[regexp {^\.(cs)?param\s} $line]} {
+            lappend parameters $line
+        } elseif {[regexp {^\.tran\s} $line]} {
+            set tran $line
+        }
+    }
+    if {$tran eq "" || [llength $control] == 0 || $inside} {
+        error "$bench has no .tran line or no whole .control block"
+    }
+    set control [join $control \n]
+    return [dict create parameters $parameters tran $tran control $control]
+}
+
+# Numeric value of a SPICE expression over plain numeric .param values
+proc ::phase_waves::evaluate {expression values} {
+    set expression [string trim $expression "{}"]
+    regsub -all {\m[A-Za-z_]\w*} $expression {[dict get $values &]} expression
+    expr [subst $expression]
+}
+
+# PWL points of one output. Pulse m is centred at
+# P*(m + 0.4 + (phase + pattern(m))/360), so with the default phases the
+# rising crossings sit at 0.15, 0.4, 0.65 and 0.9 of each period, well clear
+# of the window edges, which fall on whole input periods.
+proc ::phase_waves::points {period phase duty pattern until vdd end} {
+    variable edge
+    set width [expr {$duty/100.0*$period}]
+    set points [list 0 0]
+    set last 0.0
+    for {set m 0} {1} {incr m} {
+        set shift [lindex $pattern [expr {$m % [llength $pattern]}]]
+        set centre [expr {$period*($m + 0.4 + ($phase + $shift)/360.0)}]
+        set rise [expr {$centre - $width/2.0 - $edge/2.0}]
+        set fall [expr {$centre + $width/2.0 - $edge/2.0}]
+        if {$rise > $end || ($until ne "" && $rise > $until)} {
+            break
+        }
+        if {$rise <= $last} {
+            continue
+        }
+        foreach {time level} [list $rise 0 [expr {$rise + $edge}] $vdd \
+                $fall $vdd [expr {$fall + $edge}] 0] {
+            lappend points [format %.10e $time] $level
+        }
+        set last [expr {$fall + $edge}]
+    }
+    return $points
+}
+
+# Writes deck.sp and .spiceinit into folder and returns the deck's path.
+# The output options take a dict keyed by lo0 lo90 lo180 lo270:
+#   -phase    absolute phase in degrees of the output's own period
+#   -duty     duty cycle in percent
+#   -scale    output period over the input period
+#   -pattern  degrees added pulse by pulse, cycled
+#   -flat     level in volts held for the whole run
+#   -until    input periods after which the output stops switching
+# The others take one value:
+#   -stop     SPICE expression in place of the stop time of the .tran line
+#   -corners  corners of a quiet PWL source, which changes only the number
+#             of time points
+#   -frequency, -vdd, -load (ohms)
+proc ::phase_waves::deck {folder args} {
+    variable outputs
+    variable init
+
+    set options [dict create -frequency 860e6 -vdd 1.8 -load 324 \
+        -phase {lo0 0 lo90 90 lo180 180 lo270 270} -duty {} -scale {} \
+        -pattern {} -flat {} -until {} -stop "" -corners 0]
+    foreach {name value} $args {
+        if {![dict exists $options $name]} {
+            error "unknown option \"$name\""
+        }
+        if {$name eq "-phase"} {
+            set value [dict merge [dict get $options -phase] $value]
+        }
+        dict set options $name $value
+    }
+    set frequency [dict get $options -frequency]
+    set vdd [dict get $options -vdd]
+    set parts [bench_parts]
+
+    # run length from the bench's own .tran
+    set values [dict create f $frequency vdd $vdd]
+    foreach line [dict get $parts parameters] {
+        if {[regexp {^\.param\s+(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+    set tran [dict get $parts tran]
+    set field {(?:\{[^\}]*\}|\S+)}
+    if {![regexp "^\\.tran\\s+$field\\s+($field)" $tran -> stop]} {
+        error "cannot read the stop time of \"$tran\""
+    }
+    set end [expr {[evaluate $stop $values] + 4.0/$frequency}]
+    if {[dict get $options -stop] ne ""} {
+        regsub "^(\\.tran\\s+$field\\s+)$field" $tran \
+            "\\1\{[dict get $options -stop]\}" tran
+    }
+
+    set lines [list "Phase bench on ideal outputs, case [file tail $folder]" \
+        ".param vdd=$vdd" ".param f=$frequency" {*}[dict get $parts parameters] ""]
+
+    # outputs
+    foreach out $outputs {
+        if {[dict exists $options -flat $out]} {
+            lappend lines "V$out $out 0 [dict get $options -flat $out]"
+            continue
+        }
+        set scale 1.0
+        if {[dict exists $options -scale $out]} {
+            set scale [dict get $options -scale $out]
+        }
+        set duty 50.0
+        if {[dict exists $options -duty $out]} {
+            set duty [dict get $options -duty $out]
+        }
+        set pattern 0
+        if {[dict exists $options -pattern $out]} {
+            set pattern [dict get $options -pattern $out]
+        }
+        set until ""
+        if {[dict exists $options -until $out]} {
+            set until [expr {[dict get $options -until $out]/$frequency}]
+        }
+        set points [points [expr {$scale/$frequency}] [dict get $options -phase $out] \
+            $duty $pattern $until $vdd $end]
+        lappend lines "V$out $out 0 PWL("
+        foreach {time level} $points {
+            lappend lines "+ $time $level"
+        }
+        lappend lines "+ )"
+    }
+
+    # quiet source, corners off the period grid
+    set corners [dict get $options -corners]
+    if {$corners > 0} {
+        lappend lines "Vquiet quiet 0 PWL("
+        for {set n 1} {$n <= $corners} {incr n} {
+            lappend lines "+ [format %.10e [expr {($n - 0.37)*$end/($corners + 1)}]] 0"
+        }
+        lappend lines "+ )"
+    }
+
+    # supply, 1.8 V into 324 ohm is 10.000 mW
+    lappend lines "Vdd vdd 0 {vdd}" "Rload vdd 0 [dict get $options -load]" "" \
+        $tran "" [dict get $parts control] .end
+
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    foreach line [split [string trim $init] \n] {
+        puts $channel [string trim $line]
+    }
+    close $channel
+    set path [file join $folder deck.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc phase_case_deck {folder args} {
+    ::phase_waves::deck $folder {*}$args
+}

@@ -1,0 +1,196 @@
+# Phase bench: the control block of benches/phase.sp on ideal PWL outputs
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests helpers.tcl]
+source [file join $root tests cases phase_waves.tcl]
+
+set cases [file join [temporaryDirectory] phase_cases]
+file delete -force $cases
+
+# Writes a case and runs ngspice in its folder, returns {status stdout stderr}
+proc simulate {name args} {
+    global cases
+    set folder [file join $cases $name]
+    file delete -force $folder
+    phase_case_deck $folder {*}$args
+    set here [pwd]
+    set status 0
+    cd $folder
+    try {
+        exec ngspice -b -r deck.raw deck.sp >run.out 2>run.err
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } finally {
+        cd $here
+    }
+    list $status [slurp [file join $folder run.out]] [slurp [file join $folder run.err]]
+}
+
+# The "name = number" lines of a run that must succeed
+proc figures {name args} {
+    lassign [simulate $name {*}$args] status out err
+    if {$status != 0} {
+        set reason [lsearch -inline -glob [split $out \n] Error:*]
+        error "case $name: ngspice exited with $status ($reason)"
+    }
+    set found [dict create]
+    foreach {line key value} [regexp -all -line -inline {^(\w+) = (\S+)\s*$} $out] {
+        dict set found $key $value
+    }
+    return $found
+}
+
+# Figures that miss their value, given as name value tolerance triples
+proc misses {found args} {
+    set missed {}
+    foreach {key value tolerance} $args {
+        if {![dict exists $found $key]} {
+            lappend missed "no $key"
+        } elseif {abs([dict get $found $key] - $value) > $tolerance} {
+            lappend missed "$key = [dict get $found $key], expected $value within $tolerance"
+        }
+    }
+    return $missed
+}
+
+# Exit status nonzero, an error line from the bench, no figures
+proc refusal {name args} {
+    lassign [simulate $name {*}$args] status out err
+    list [expr {$status != 0}] [regexp -line {^Error: phase bench: } $out] \
+        [regexp -line {^err_max_deg = } $out]
+}
+
+# Time points of a run, from the header of its raw file
+proc time_points {name} {
+    global cases
+    set channel [open [file join $cases $name deck.raw] r]
+    fconfigure $channel -translation binary
+    set header [read $channel 4096]
+    close $channel
+    regexp {No\. Points:\s*(\d+)} $header -> count
+    return $count
+}
+
+# Signed errors
+test phase-lag {lo90 lagging lo0 by 91 degrees reads +1} -body {
+    misses [figures lag -phase {lo90 91}] \
+        err_90_deg 1 0.01 err_180_deg 0 0.01 err_270_deg 0 0.01 err_max_deg 1 0.01
+} -result {}
+
+test phase-lead {lo90 leading lo0 by 90 degrees reads about 180} -body {
+    set error [dict get [figures lead -phase {lo90 -90}] err_90_deg]
+    expr {abs($error) > 170 ? "" : "err_90_deg = $error"}
+} -result {}
+
+# Largest error, either output, either sign
+test phase-worst-positive {the larger of two positive errors, on lo90 then on lo270} -body {
+    concat \
+        [misses [figures worst-lo90 -phase {lo90 90.7 lo270 270.3}] \
+            err_90_deg 0.7 0.01 err_270_deg 0.3 0.01 err_max_deg 0.7 0.01] \
+        [misses [figures worst-lo270 -phase {lo90 90.3 lo270 270.7}] \
+            err_90_deg 0.3 0.01 err_270_deg 0.7 0.01 err_max_deg 0.7 0.01]
+} -result {}
+
+test phase-worst-signed {a negative error against a positive one, in both orders} -body {
+    concat \
+        [misses [figures negative-lo90 -phase {lo90 89.2 lo270 270.5}] \
+            err_90_deg -0.8 0.01 err_270_deg 0.5 0.01 err_max_deg 0.8 0.01] \
+        [misses [figures negative-lo270 -phase {lo90 90.5 lo270 269.2}] \
+            err_90_deg 0.5 0.01 err_270_deg -0.8 0.01 err_max_deg 0.8 0.01]
+} -result {}
+
+# Duty, period and power
+test phase-duty {46.9 and 53.1 percent on two outputs} -body {
+    misses [figures duty -duty {lo0 46.9 lo180 53.1}] \
+        duty_min_pct 46.9 0.05 duty_max_pct 53.1 0.05 err_max_deg 0 0.01
+} -result {}
+
+test phase-period-long {every output 150 ppm slower than the input} -body {
+    misses [figures period-long -scale {lo0 1.00015 lo90 1.00015 lo180 1.00015 lo270 1.00015}] \
+        period_err_ppm 150 5
+} -result {}
+
+test phase-half-rate {outputs at half the input frequency, in quadrature at their own rate} -body {
+    misses [figures half-rate -scale {lo0 2 lo90 2 lo180 2 lo270 2}] \
+        period_err_ppm 1e6 2e4
+} -result {}
+
+test phase-power {1.8 V into 324 ohm reads 10.000 mW} -body {
+    misses [figures power] power_mw 10.000 0.01
+} -result {}
+
+# Period by period
+test phase-spread {+1 and -1 degree in turn on lo90} -body {
+    misses [figures spread -pattern {lo90 {1 -1}}] \
+        spread_deg 2 0.02 err_90_deg 0 0.02 err_max_deg 0 0.02
+} -result {}
+
+test phase-spread-order {the largest spread on lo90, then on lo180} -body {
+    concat \
+        [misses [figures spread-lo90 -pattern {lo90 {1 -1} lo180 {0.5 -0.5}}] \
+            spread_deg 2 0.02] \
+        [misses [figures spread-lo180 -pattern {lo90 {0.5 -0.5} lo180 {1.5 -1.5}}] \
+            spread_deg 3 0.02]
+} -result {}
+
+# Pulse centres, and the sine fit of the same waveforms
+test phase-centred-duty {45 and 55 percent pulses centred on their quarter periods} -body {
+    set missed [misses [figures centred -duty {lo0 45 lo90 55 lo180 45 lo270 55}] \
+        err_90_deg 0 0.01 err_180_deg 0 0.01 err_270_deg 0 0.01 err_max_deg 0 0.01]
+    set script [file join $root benches sinefit.py]
+    if {![file exists $script]} {
+        error "benches/sinefit.py is missing, so the sine fit of this case cannot run"
+    }
+    lassign [run python3 $script [file join $cases centred]] status out err
+    if {$status != 0} {
+        error "sinefit.py exited with $status: [string trim $err]"
+    }
+    set fit [dict create]
+    foreach {line key value} [regexp -all -line -inline {^(\w+) = (\S+)\s*$} $out] {
+        dict set fit $key $value
+    }
+    concat $missed [misses $fit fit_err_90_deg 0 0.05 fit_err_180_deg 0 0.05 \
+        fit_err_270_deg 0 0.05 fit_gap_deg 0 0.05]
+} -result {}
+
+# Runs the bench must refuse
+test phase-flat-output {lo180 held at 0 V} -body {
+    refusal flat -flat {lo180 0}
+} -result {1 1 0}
+
+# The bench's .tran is given a stop time half way through the window, which
+# is how a run that ngspice abandons early reaches the control block.
+test phase-run-cut-short {the run ends before the window does} -body {
+    refusal cut-short -stop {(nfree + nsettle + nwindow/2)/f}
+} -result {1 1 0}
+
+test phase-stopped-output {lo180 stopping half way through the window reads as unlocked} -body {
+    set values [figures stopped -until {lo180 23}]
+    expr {[dict get $values period_err_ppm] > 1e5}
+} -result 1
+
+# The crossing counts come from mean()*length, which lands just under a
+# whole number for some run lengths. A quiet PWL source moves the length
+# until the count of 8 rounds low, then the figures must still be exact.
+test phase-count-rounding {a run length where mean()*length falls under the count} -body {
+    set found ""
+    for {set corners 0} {$corners <= 40} {incr corners} {
+        set name rounding-$corners
+        set values [figures $name -corners $corners]
+        set length [expr {[time_points $name] - 1}]
+        if {8.0/$length*$length < 8} {
+            set found $corners
+            break
+        }
+    }
+    if {$found eq ""} {
+        error "no quiet source of up to 40 corners gives a run length that rounds low"
+    }
+    misses $values err_max_deg 0 0.01 duty_min_pct 50 0.05 period_err_ppm 0 5
+} -result {}
+
+file delete -force $cases
+cleanupTests

@@ -53,7 +53,8 @@ prints after each run.
 | `tenphasor model [-ab 3.4] [-G 10] [-a A] [-stages 1:6] [-fratio 1.0:4.0:0.05]` | phase error of the linear corrector model against f/fc |
 | `tenphasor size -emit [-out DIR] [-record FILE]` | writes the netlists from the record |
 | `tenphasor layout [-out DIR] [-record FILE]` | draws every cell in Magic into `build/` |
-| `char`, `size` (search), `bench`, `drc`, `lvs`, `pex`, `sheet` | not built yet |
+| `tenphasor bench [-corner tt] [-vdd 1.8] [-temp 27] [-f 860e6] [-mc N] [-seed 1] [-sweep] [-jobs N] [-points 100] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, at one point, a Monte Carlo or a sweep |
+| `char`, `size` (search), `bench -extracted`, `drc`, `lvs`, `pex`, `sheet` | not built yet |
 
 A bad option, range or record stops with one line and exit status 2 before
 anything runs.
@@ -95,6 +96,103 @@ status. With the defaults (`tenphasor model -ab 3.4 -G 10 -stages 1:6
 
 So the published interval recomputes only with a strong ring whose linear
 model has no steady state, and we do not use it as a pass mark.
+
+## Phase bench
+
+`benches/phase.sp` measures every binding row of the specification except
+area. The generator `tp_quad_gen` is fed from `{vdd}` and driven by a
+differential sine with a common mode of VDD/2 and 0.6 V peak on each side,
+through 50 ohm on each input. Each output drives one switch of a passive
+mixer quad (four nfet_01v8 at W = 24 um, L = 0.15 um), whose sources share an
+RF node held at 0.4 V through 50 ohm and whose drains each see 2 pF. The
+source and the quad have their own supplies, so `power_mw` is the block's
+VDD alone.
+
+No run solves a DC operating point, because mismatch samples of the cascade
+stall in it. The supply ramps up in 1 ns with `uic`, a 100 ps differential
+pulse kicks the rings while the inputs sit at VDD/2, and the sine starts
+after 3 input periods. After 16 periods of settling the figures are taken
+over a window of 8 periods, with a fixed step of 100 points a period.
+
+The control script finds the crossings of each switch gate at VDD/2 with
+`meas`. The phase of an output is the centre of its high pulse, halfway
+between a rising and the next falling crossing, taken period by period
+against `lo0`.
+
+| figure | meaning |
+| --- | --- |
+| `err_90_deg`, `err_180_deg`, `err_270_deg` | mean signed error of lo90, lo180 and lo270 against lo0 over the window, positive when the output lags |
+| `err_max_deg` | largest magnitude of the three |
+| `duty_min_pct`, `duty_max_pct` | least and greatest duty cycle of the four outputs |
+| `swing_min_pct` | smallest peak-to-peak swing of a gate, in percent of VDD |
+| `power_mw` | mean power drawn from the block's VDD over the window |
+| `period_err_ppm` | largest deviation of an output's period from the input period, from its edge spacing and from its count of rising edges in the window |
+| `settle_deg` | largest change of a mean error between the first and the last half of the window |
+| `spread_deg` | largest max-minus-min of an output's per-period error over the window |
+| `fit_err_90_deg` and so on, `fit_gap_deg` | the errors from a least-squares fit of the fundamental to each gate (`benches/sinefit.py`), and their largest gap to the crossing errors |
+
+An output with fewer than two rising crossings in the window, or a run cut
+short, voids the run with an `Error:` line. An output that stops or skips
+inside the window still prints its figures, and its count of edges puts it
+far outside the `locked` row. The rows `locked_spread` and
+`mc_locked_spread` of `signoff/quad_gen.toml` hold `spread_deg` to 0.2
+degrees at every corner, band edge and Monte Carlo sample, so that a ring
+held by the injection but not quenched by it cannot hide behind the
+eight-period means. They extend `locked` and `mc_locked`, whose pending rows
+hold them open until the generator is laid out.
+
+`tenphasor bench` runs the same deck with ngspice, one thread a run, in its
+own folder under `build/runs/phase/`. It writes the kit's combined library
+with the corner written out, as signoff does, takes the kit's mismatch
+sections with `-mc`, and gives sample i the seed `-seed` + i. `-corner`
+takes a process with `-vdd` and `-temp`, or a corner name of the limits
+file, which brings its own supply, temperature and res/cap corner.
+`-sweep` runs every locked corner at the locked frequencies (or at those of
+`-f 470e6,665e6`) in a pool of `-jobs` one-thread runs, prints a line as each
+point ends, then lists the points that do not lock (period error over the
+`locked` row's limit) and the worst of every figure over the rest. `-record`
+writes `runs/NAME.csv`, headed by the command line and the date, and `-keep`
+copies the four gate voltages of a single run to `DIR/waves.txt`.
+
+At tt, 1.8 V, 27 C and 860 MHz `tenphasor bench` and `signoff sim
+signoff/quad_gen.toml phase --corner tt --schematic --at f=860e6` print the
+same figures to the last digit signoff shows (`err_90_deg` -0.13338 degrees,
+`power_mw` 7.8941 mW, and Monte Carlo sigmas of 0.7419, 0.3760 and 0.8616
+degrees). One run there takes 13.0 s on one thread (median of 5 whole runs
+of the command on the schematic).
+
+### Points a period
+
+We compared 200 points a period against 100 at tt, ff 1.98 V -40 C and ss
+1.62 V 125 C, each at 470, 665 and 860 MHz (`runs/phase_points_200_*.csv`
+against `runs/phase_grid_schematic.csv`). At the eight locked points no
+phase figure moved by more than 0.016 degrees (`err_90_deg` at ff 1.98 V
+-40 C, 470 MHz) and power by no more than 0.01 percent. At ss 1.62 V 125 C
+and 860 MHz the cascade does not lock at either step (333,333 ppm both
+times), and its phase figures, which describe no periodic waveform, moved by
+up to 3.3 degrees. The bench therefore keeps 100 points a period.
+
+### Start record on the schematic
+
+`runs/phase_grid_schematic.csv` holds the sweep of the committed record over
+the 23 corners at 470, 665 and 860 MHz (146 s with 8 jobs). The start record
+has no output stage yet, so the last corrector drives the switch gates.
+
+| result | value |
+| --- | --- |
+| points not locked | 3 of 69, all at 860 MHz: ss 1.62 V -40 C (half rate), ss 1.62 V 125 C and sf 1.62 V -40 C |
+| worst `err_max_deg` over the 66 locked points | 1.77 degrees at fs 1.98 V 125 C, 860 MHz |
+| duty over the locked points | 33.5 to 48.8 percent, under 47 percent at 60 of the 69 points |
+| worst `fit_gap_deg` over the locked points | 1.13 degrees at ff 1.98 V -40 C, 470 MHz |
+| worst `spread_deg` over the locked points | 0.090 degrees at sf 1.62 V -40 C, 665 MHz |
+| power at tt, 1.8 V, 27 C, 860 MHz | 7.894 mW |
+
+The Monte Carlo at tt and 860 MHz (`runs/phase_mc_schematic.csv`, 30
+samples, seeds 1 to 30) gave sigmas of 0.742, 0.376 and 0.862 degrees for
+lo90, lo180 and lo270, with every sample locked and a largest spread of
+0.0031 degrees. At ff, 1.98 V, -40 C and 423 MHz, 0.9 times the lower band
+edge, the cascade locks with 1.89 degrees of error
+(`runs/phase_l1_ff_1v98_m40c_423mhz.csv`).
 
 ## Layout
 
