@@ -145,11 +145,7 @@ test bench-3.6 {a missing fit figure fails even when the run exited 0} -body {
 
 # The locked row's bound, read from a limits file
 proc limits_file {name text} {
-    set path [file join [temporaryDirectory] $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    makeFile $text $name
 }
 
 test bench-5.1 {the locked row's max comes from the limits file} -body {
