@@ -78,6 +78,15 @@ test bench-1.5 {a locked corner sets its own supply} -body {
     refused {corner ss_1v62_125c sets its own supply*} -corner ss_1v62_125c -vdd 1.8
 } -result {2 1 1 {}}
 
+test bench-1.9 {a process with its own supply and temperature is not taken for the corner tt} -body {
+    refused {-seed "x" is not a positive integer} -corner tt -vdd 1.62 -temp 125 -seed x
+} -result {2 1 1 {}}
+
+test bench-1.10 {-vdd that is not a positive number} -body {
+    list [refused {-vdd "0" is not a positive supply} -corner ss -vdd 0] \
+        [refused {-vdd "low" is not a number} -corner ss -vdd low]
+} -result [lrepeat 2 {2 1 1 {}}]
+
 test bench-1.6 {a bad option} -body {
     refused {unknown option "-frequency"} -frequency 860e6
 } -result {2 1 1 {}}

@@ -103,6 +103,19 @@ proc ::tenphasor::bench::Options {arguments} {
             $usage "bench: -corner names one corner, and -sweep runs every locked corner"
         }
         set chosen $locked
+    } elseif {$corner in $::tenphasor::spice::processes} {
+        # tt, fs and sf are corner names too, with the same 1.8 V and 27 C
+        set supply [expr {$vdd eq "" ? 1.8 : [::tenphasor::cli::number bench vdd $vdd]}]
+        set heat [expr {$temp eq "" ? 27 : [::tenphasor::cli::number bench temp $temp]}]
+        if {$supply <= 0} {
+            $usage "bench: -vdd \"$vdd\" is not a positive supply"
+        }
+        set name $corner
+        if {$vdd ne "" || $temp ne ""} {
+            set name [format %s_%gv_%gc $corner $supply $heat]
+        }
+        set chosen [dict create $name [dict create name $name process $corner \
+            vdd $supply temp $heat res typ cap typ]]
     } elseif {[dict exists $locked $corner]} {
         foreach name {vdd temp} {
             if {[dict get $options $name] ne ""} {
@@ -110,15 +123,6 @@ proc ::tenphasor::bench::Options {arguments} {
             }
         }
         set chosen [dict create $corner [dict get $locked $corner]]
-    } elseif {$corner in $::tenphasor::spice::processes} {
-        set supply [expr {$vdd eq "" ? 1.8 : [::tenphasor::cli::number bench vdd $vdd]}]
-        set heat [expr {$temp eq "" ? 27 : [::tenphasor::cli::number bench temp $temp]}]
-        if {$supply <= 0} {
-            $usage "bench: -vdd \"$vdd\" is not a positive supply"
-        }
-        set name [format %s_%gv_%gc $corner $supply $heat]
-        set chosen [dict create $name [dict create name $name process $corner \
-            vdd $supply temp $heat res typ cap typ]]
     } else {
         $usage "bench: unknown process or corner \"$corner\", expected one of\
             [join $::tenphasor::spice::processes {, }] or a corner of $limits"

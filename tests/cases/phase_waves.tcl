@@ -1,18 +1,13 @@
 # Phase bench decks driven by ideal PWL outputs in place of tp_quad_gen
 
 namespace eval ::phase_waves {
-    variable bench [file join [file dirname [file dirname [file dirname \
-        [file normalize [info script]]]]] benches phase.sp]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable bench [file join $root benches phase.sp]
     variable outputs {lo0 lo90 lo180 lo270}
     variable edge 20e-12
-    variable init {
-        set num_threads=1
-        set ng_nomodcheck
-        set norefvalue
-        set numdgt=10
-        set ngbehavior=hsa
-    }
 }
+lappend auto_path [file join $::phase_waves::root lib]
+package require tenphasor::spice
 
 # The parameter lines, the .tran line and the control block of the bench, as
 # they stand in benches/phase.sp
@@ -84,7 +79,7 @@ proc ::phase_waves::points {period phase duty pattern until vdd end} {
     return $points
 }
 
-# Writes deck.sp and .spiceinit into folder and returns the deck's path.
+# Writes deck.sp into a fresh run folder and returns the deck's path.
 # The output options take a dict keyed by lo0 lo90 lo180 lo270:
 #   -phase    absolute phase in degrees of the output's own period
 #   -duty     duty cycle in percent
@@ -99,7 +94,6 @@ proc ::phase_waves::points {period phase duty pattern until vdd end} {
 #   -frequency, -vdd, -load (ohms)
 proc ::phase_waves::deck {folder args} {
     variable outputs
-    variable init
 
     set options [dict create -frequency 860e6 -vdd 1.8 -load 324 \
         -phase {lo0 0 lo90 90 lo180 180 lo270 270} -duty {} -scale {} \
@@ -184,12 +178,7 @@ proc ::phase_waves::deck {folder args} {
     lappend lines "Vdd vdd 0 {vdd}" "Rload vdd 0 [dict get $options -load]" "" \
         $tran "" [dict get $parts control] .end
 
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    foreach line [split [string trim $init] \n] {
-        puts $channel [string trim $line]
-    }
-    close $channel
+    ::tenphasor::spice::folder $folder
     set path [file join $folder deck.sp]
     set channel [open $path w]
     puts $channel [join $lines \n]
