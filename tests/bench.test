@@ -208,6 +208,10 @@ test bench-6.6 {a mismatch header takes the kit's _mm section and the seed} -bod
         [regexp -line {^\.param vdd=1.8$} $header] [regexp {\.lib} $header]
 } -result {1 1 1 0}
 
+test bench-7.1 {a path with a space and a quote reaches bash whole} -body {
+    exec bash -c "printf %s [::tenphasor::bench::Quote {run folder/it's}]"
+} -result {run folder/it's}
+
 # One whole run of the schematic generator
 test bench-4.1 {tt, 860 MHz prints every figure once and exits 0} -body {
     lassign [run $tool bench -corner tt -f 860e6] status out err

@@ -223,16 +223,22 @@ proc ::tenphasor::bench::Prepare {base run points} {
         [::tenphasor::spice::header $corner $seed] $netlists $deck \
         [dict create f $frequency npp $points]
 
-    set root [pwd]
+    set root [Quote [pwd]]
+    set here [Quote [file normalize $folder]]
     set script [file join $folder job.sh]
     set channel [open $script w]
-    puts $channel "cd [list $folder] || exit 1"
+    puts $channel "cd $here || exit 1"
     puts $channel "ngspice -b run.sp >run.log 2>&1 || exit 3"
-    puts $channel "cd [list $root] || exit 1"
-    puts $channel "SIGNOFF_DIR=[list $folder] OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1\
-        python3 [list $post] [list $folder] >[list [file join $folder post.log]] 2>&1 || exit 4"
+    puts $channel "cd $root || exit 1"
+    puts $channel "SIGNOFF_DIR=$here OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1\
+        python3 [Quote $post] $here >$here/post.log 2>&1 || exit 4"
     close $channel
     return [list $folder $script]
+}
+
+# A word for bash, in single quotes
+proc ::tenphasor::bench::Quote {word} {
+    return "'[string map {' '\\''} $word]'"
 }
 
 # Figures of a finished run, or an error naming the log
