@@ -193,6 +193,21 @@ test bench-6.3 {a garbled corner line fails} -body {
     ::tenphasor::spice::corners $path
 } -returnCodes error -match glob -result {*cannot read "vdd = 1.8 V" in a corner}
 
+test bench-6.7 {a key given twice in one corner fails} -body {
+    set path [limits_file twice.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\nvdd = 1.62\ntemp = 27\n"]
+    ::tenphasor::spice::corners $path
+} -returnCodes error -match glob -result {*vdd is given twice in one corner table}
+
+test bench-6.8 {an unknown corner key fails} -body {
+    set path [limits_file unknown_key.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 27\nvoltage = 1.8\n"]
+    ::tenphasor::spice::corners $path
+} -returnCodes error -match glob -result {*unknown corner key "voltage"}
+
+test bench-5.5 {a row given twice fails} -body {
+    set path [limits_file row_twice.toml "\[\[spec\]\]\nname = \"locked\"\nmax = 100\n\n\[\[spec\]\]\nname = \"locked\"\nmax = 50\n"]
+    ::tenphasor::spice::bound $path locked max
+} -returnCodes error -match glob -result {*row locked gives max 2 times}
+
 test bench-6.4 {a frequency that is not positive fails} -body {
     set path [limits_file badf.toml "\[\[spec\]\]\nname = \"x\"\nat = {f = \[470e6, -1\]}\n"]
     ::tenphasor::spice::frequencies $path

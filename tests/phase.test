@@ -36,11 +36,7 @@ proc figures {name args} {
         set reason [lsearch -inline -glob [split $out \n] Error:*]
         error "case $name: ngspice exited with $status ($reason)"
     }
-    set found [dict create]
-    foreach {line key value} [regexp -all -line -inline {^(\w+) = (\S+)\s*$} $out] {
-        dict set found $key $value
-    }
-    return $found
+    return [::tenphasor::spice::figures $out]
 }
 
 # Figures that miss their value, given as name value tolerance triples
@@ -148,10 +144,7 @@ test phase-centred-duty {45 and 55 percent pulses centred on their quarter perio
     if {$status != 0} {
         error "sinefit.py exited with $status: [string trim $err]"
     }
-    set fit [dict create]
-    foreach {line key value} [regexp -all -line -inline {^(\w+) = (\S+)\s*$} $out] {
-        dict set fit $key $value
-    }
+    set fit [::tenphasor::spice::figures $out]
     concat $missed [misses $fit fit_err_90_deg 0 0.05 fit_err_180_deg 0 0.05 \
         fit_err_270_deg 0 0.05 fit_gap_deg 0 0.05]
 } -result {}

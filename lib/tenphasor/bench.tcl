@@ -32,7 +32,7 @@ namespace eval ::tenphasor::bench {
     }
 
     variable spec {
-        corner {value tt}
+        corner {value ""}
         vdd    {value ""}
         temp   {value ""}
         f      {value ""}
@@ -99,11 +99,14 @@ proc ::tenphasor::bench::Options {arguments} {
                 $usage "bench: -$name sets one corner, and -sweep runs every locked corner"
             }
         }
-        if {[lsearch $arguments -corner] >= 0} {
+        if {$corner ne ""} {
             $usage "bench: -corner names one corner, and -sweep runs every locked corner"
         }
         set chosen $locked
-    } elseif {$corner in $::tenphasor::spice::processes} {
+    } elseif {$corner eq "" || $corner in $::tenphasor::spice::processes} {
+        if {$corner eq ""} {
+            set corner tt
+        }
         # tt, fs and sf are corner names too, with the same 1.8 V and 27 C
         set supply [expr {$vdd eq "" ? 1.8 : [::tenphasor::cli::number bench vdd $vdd]}]
         set heat [expr {$temp eq "" ? 27 : [::tenphasor::cli::number bench temp $temp]}]
@@ -199,11 +202,15 @@ proc ::tenphasor::bench::Label {name frequency seed} {
     return $label
 }
 
+proc ::tenphasor::bench::Netlists {} {
+    variable cells
+    lmap cell $cells {file join cells $cell.spice}
+}
+
 # Folder, deck and job script of one run
 proc ::tenphasor::bench::Prepare {base run points} {
     variable deck
     variable post
-    variable cells
     lassign $run name corner frequency seed
     set folder [file join $base [Label $name $frequency $seed]]
     ::tenphasor::spice::folder $folder
@@ -213,14 +220,8 @@ proc ::tenphasor::bench::Prepare {base run points} {
     if {$seed ne ""} {
         append title ", mismatch sample seed $seed"
     }
-    set netlists [lmap cell $cells {file join cells $cell.spice}]
-    foreach path [list $deck $post {*}$netlists] {
-        if {![file readable $path]} {
-            return -code error "bench: cannot read $path"
-        }
-    }
     ::tenphasor::spice::write_deck $folder $title \
-        [::tenphasor::spice::header $corner $seed] $netlists $deck \
+        [::tenphasor::spice::header $corner $seed] [Netlists] $deck \
         [dict create f $frequency npp $points]
 
     set root [Quote [pwd]]
@@ -367,6 +368,13 @@ proc ::tenphasor::bench::main {arguments} {
     dict with settings {}
 
     # Run folders and job scripts
+    variable deck
+    variable post
+    foreach path [list $deck $post {*}[Netlists]] {
+        if {![file readable $path]} {
+            return -code error "bench: cannot read $path"
+        }
+    }
     set base [file join build runs phase]
     file mkdir $base
     array unset State

@@ -1,6 +1,7 @@
 # ngspice runs: corner header, run folders, the job pool and the figure reader
 
 package require Tcl 8.6
+package require tenphasor::cli
 
 namespace eval ::tenphasor::spice {
     namespace export models header folder write_deck figures errors pool corners frequencies bound
@@ -168,7 +169,7 @@ proc ::tenphasor::spice::figures {text} {
         if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        if {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        if {[::tenphasor::cli::is_number $value]} {
             dict set found $name [expr {double($value)}]
         } else {
             dict set found $name garbled
@@ -227,12 +228,13 @@ proc ::tenphasor::spice::Drain {channel key} {
     Start
 }
 
-# Corner dicts of a limits file, by name, from its [[corner]] tables
-proc ::tenphasor::spice::corners {path} {
+# The [[kind]] tables of a limits file, in order, each as its first line,
+# a dict of key to the text after "=", and the lines it could not read
+proc ::tenphasor::spice::Tables {path kind} {
     if {![file readable $path]} {
         Fail "no limits file $path"
     }
-    set found [dict create]
+    set tables {}
     set current ""
     set number 0
     foreach line [split [Slurp $path] \n] {
@@ -242,60 +244,88 @@ proc ::tenphasor::spice::corners {path} {
             continue
         }
         if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
-            Corner $path $found $current
-            set current [expr {$table eq "corner" ? [dict create line $number] : ""}]
+            if {$current ne ""} {
+                lappend tables $current
+            }
+            set current [expr {$table eq $kind ? [list $number {} {}] : ""}]
             continue
         }
         if {$current eq ""} {
             continue
         }
-        if {![regexp {^(\w+)\s*=\s*("([^"]*)"|[-+0-9.eE]+)$} $line -> key value text]} {
-            Fail "$path line $number: cannot read \"$line\" in a corner"
+        lassign $current first entries unread
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+            lappend unread [list $number $line]
+        } elseif {[dict exists $entries $key]} {
+            Fail "$path line $number: $key is given twice in one $kind table"
+        } else {
+            dict set entries $key $value
         }
-        if {$key ni {name process vdd temp res cap}} {
-            Fail "$path line $number: unknown corner key \"$key\""
-        }
-        dict set current $key [expr {[string index $value 0] eq "\"" ? $text : $value}]
+        set current [list $first $entries $unread]
     }
-    Corner $path $found $current
+    if {$current ne ""} {
+        lappend tables $current
+    }
+    return $tables
+}
+
+# Corner dicts of a limits file, by name, from its [[corner]] tables
+proc ::tenphasor::spice::corners {path} {
+    set found [dict create]
+    foreach table [Tables $path corner] {
+        lassign $table number entries unread
+        if {[llength $unread] > 0} {
+            lassign [lindex $unread 0] line text
+            Fail "$path line $line: cannot read \"$text\" in a corner"
+        }
+        set corner [dict create res typ cap typ]
+        dict for {key value} $entries {
+            if {$key ni {name process vdd temp res cap}} {
+                Fail "$path line $number: unknown corner key \"$key\""
+            }
+            if {[regexp {^"([^"]*)"$} $value -> text]} {
+                dict set corner $key $text
+            } elseif {[regexp {^[-+0-9.eE]+$} $value]} {
+                dict set corner $key $value
+            } else {
+                Fail "$path line $number: cannot read \"$key = $value\" in a corner"
+            }
+        }
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                Fail "$path line $number: corner without $key"
+            }
+        }
+        foreach key {vdd temp} {
+            if {![string is double -strict [dict get $corner $key]]} {
+                Fail "$path line $number: corner $key \"[dict get $corner $key]\" is not a number"
+            }
+        }
+        set name [dict get $corner name]
+        if {[dict exists $found $name]} {
+            Fail "$path: corner $name is given twice"
+        }
+        set ordered [dict create]
+        foreach key {name process vdd temp res cap} {
+            dict set ordered $key [dict get $corner $key]
+        }
+        dict set found $name $ordered
+    }
     if {[dict size $found] == 0} {
         Fail "$path has no corners"
     }
     return $found
 }
 
-proc ::tenphasor::spice::Corner {path foundName current} {
-    upvar 1 found found
-    if {$current eq ""} {
-        return
-    }
-    foreach key {name process vdd temp} {
-        if {![dict exists $current $key]} {
-            Fail "$path line [dict get $current line]: corner without $key"
-        }
-    }
-    foreach key {vdd temp} {
-        if {![string is double -strict [dict get $current $key]]} {
-            Fail "$path line [dict get $current line]: corner $key \"[dict get $current $key]\" is not a number"
-        }
-    }
-    foreach key {res cap} {
-        if {![dict exists $current $key]} {
-            dict set current $key typ
-        }
-    }
-    set name [dict get $current name]
-    if {[dict exists $found $name]} {
-        Fail "$path: corner $name is given twice"
-    }
-    dict unset current line
-    dict set found $name $current
-}
-
 # Every frequency of the rows' at = {f = ...}, in ascending order
 proc ::tenphasor::spice::frequencies {path} {
     set found {}
-    foreach {- list} [regexp -all -inline {(?n)^\s*at\s*=\s*\{\s*f\s*=\s*([^\}]*)\}} [Slurp $path]] {
+    foreach table [Tables $path spec] {
+        set entries [lindex $table 1]
+        if {![dict exists $entries at]
+                || ![regexp {\mf\s*=\s*(\[[^\]]*\]|[^,\}]+)} [dict get $entries at] -> list]} {
+            continue
+        }
         foreach value [split [string trim $list {[] }] ,] {
             set value [string trim $value]
             if {![string is double -strict $value] || $value <= 0} {
@@ -312,37 +342,25 @@ proc ::tenphasor::spice::frequencies {path} {
 
 # The max or min of one [[spec]] row of a limits file, by the row's name
 proc ::tenphasor::spice::bound {path row key} {
-    if {![file readable $path]} {
-        Fail "no limits file $path"
-    }
-    set current ""
-    set found ""
-    foreach line [split [Slurp $path] \n] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> table]} {
-            set current ""
-            set inside [expr {$table eq "spec"}]
-            continue
-        }
-        if {![info exists inside] || !$inside} {
-            continue
-        }
-        if {[regexp {^name\s*=\s*"([^"]*)"$} $line -> name]} {
-            set current $name
-        } elseif {$current eq $row && [regexp "^$key\\s*=\\s*(\\S+)\$" $line -> value]} {
-            if {$found ne ""} {
-                Fail "$path: row $row gives $key twice"
-            }
-            if {![string is double -strict $value]} {
-                Fail "$path: row $row has $key \"$value\", which is not a number"
-            }
-            set found $value
+    set found {}
+    foreach table [Tables $path spec] {
+        set entries [lindex $table 1]
+        if {[dict exists $entries name] && [dict get $entries name] eq "\"$row\""
+                && [dict exists $entries $key]} {
+            lappend found [dict get $entries $key]
         }
     }
-    if {$found eq ""} {
+    if {[llength $found] == 0} {
         Fail "$path: no row $row with a $key"
     }
-    return $found
+    if {[llength $found] > 1} {
+        Fail "$path: row $row gives $key [llength $found] times"
+    }
+    set value [lindex $found 0]
+    if {![string is double -strict $value]} {
+        Fail "$path: row $row has $key \"$value\", which is not a number"
+    }
+    return $value
 }
 
 package provide tenphasor::spice 0.1
