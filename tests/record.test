@@ -13,6 +13,14 @@ set start {
     set_a {units 4 l 0.30 wn 0.42 wp 0.84}
     set_b {units 1 l 0.30 wn 0.49 wp 0.98}
     set_c {units 3 l 0.40 wn 0.48 wp 0.96}
+    out_stage {
+        window {wn 0.42 wp 0.42 l 0.15}
+        pulse  {wn 3.0 wp 1.0 l 0.15}
+        reset  {wn 1.0 wp 2.0 l 0.15}
+        drive  {wn 3.0 wp 3.5 l 0.15}
+        sense  {wn 0.42 wp 0.42 l 0.15}
+        hold   {wn 0.42 wp 0.42 l 1.0}
+    }
 }
 
 # Writes the start record with some values replaced and returns its path
@@ -32,7 +40,7 @@ proc read_record {path} {
 # Reading
 test record-1.1 {the committed record reads} -body {
     dict keys [read_record [file join $root design quad_gen.tcl]]
-} -result {stages set_a set_b set_c}
+} -result {stages set_a set_b set_c out_stage}
 
 test record-1.2 {the start record reads back unchanged} -body {
     expr {[read_record $start_path] eq [dict create {*}$start]}
@@ -123,6 +131,47 @@ test record-3.11 {record errors carry the TENPHASOR RECORD code} -body {
     catch {read_record [variant stages 0]} message options
     dict get $options -errorcode
 } -result {TENPHASOR RECORD}
+
+# Output stage limits, each with the last good value and the first bad one
+test record-5.1 {an output stage NMOS at 0.42 um passes and 0.41 um fails} -body {
+    list [dict get [read_record [variant {out_stage window wn} 0.42]] out_stage window wn] \
+        [catch {read_record [variant {out_stage window wn} 0.41]} message] $message
+} -match glob -result {0.42 1 {*: out_stage window wn 0.41 is below the 0.42 um minimum}}
+
+test record-5.2 {an output stage PMOS at 0.41 um fails} -body {
+    read_record [variant {out_stage hold wp} 0.41]
+} -returnCodes error -match glob -result {*: out_stage hold wp 0.41 is below the 0.42 um minimum}
+
+test record-5.3 {an output stage length of 0.15 um passes and 0.149 um fails} -body {
+    list [dict get [read_record [variant {out_stage pulse l} 0.15]] out_stage pulse l] \
+        [catch {read_record [variant {out_stage pulse l} 0.149]} message] $message
+} -match glob -result {0.15 1 {*: out_stage pulse l 0.149 is below the 0.15 um minimum}}
+
+test record-5.4 {a width of 8 um passes and 8.01 um fails, on either device} -body {
+    list [dict get [read_record [variant {out_stage drive wp} 8.0]] out_stage drive wp] \
+        [catch {read_record [variant {out_stage drive wp} 8.01]} first] $first \
+        [catch {read_record [variant {out_stage reset wn} 8.01]} second] $second
+} -match glob -result {8.0 1 {*: out_stage drive wp 8.01 is above the 8.0 um maximum} 1 {*: out_stage reset wn 8.01 is above the 8.0 um maximum}}
+
+test record-5.5 {a long device is not held to the width maximum} -body {
+    dict get [read_record [variant {out_stage hold l} 9.0]] out_stage hold l
+} -result 9.0
+
+test record-5.6 {a missing output stage fails} -body {
+    makeFile [list dict create {*}[dict remove $start out_stage]] variant.tcl
+    read_record [file join [temporaryDirectory] variant.tcl]
+} -returnCodes error -match glob -result {*: record has no key "out_stage"}
+
+test record-5.7 {a missing or unknown output stage part fails} -body {
+    set stage [dict get $start out_stage]
+    list [catch {read_record [variant out_stage [dict remove $stage keeper sense]]} first] $first \
+        [catch {read_record [variant {out_stage latch} {wn 1 wp 1 l 0.15}]} second] $second
+} -match glob -result {1 {*: out_stage has no key "sense"} 1 {*: out_stage has unknown key "latch"}}
+
+test record-5.8 {a part without its length, or with a garbled width, fails} -body {
+    list [catch {read_record [variant {out_stage drive} {wn 3.0 wp 3.5}]} first] $first \
+        [catch {read_record [variant {out_stage drive wn} 3,0]} second] $second
+} -match glob -result {1 {*: out_stage drive has no key "l"} 1 {*: out_stage drive wn "3,0" is not a number}}
 
 # Unit-cell rule
 proc cells_for {args} {

@@ -10,7 +10,7 @@ namespace eval ::tenphasor::bench {
     variable deck benches/phase.sp
     variable post benches/sinefit.py
     variable limits signoff/quad_gen.limits.toml
-    variable cells {tp_inv_l tp_inv_s tp_inv_c tp_quad_corrector tp_quad_gen}
+    variable cells {tp_inv_l tp_inv_s tp_inv_c tp_quad_corrector tp_out_stage tp_quad_gen}
 
     # Figures in print order, with the sense of their worst
     variable figures {

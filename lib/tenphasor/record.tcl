@@ -14,6 +14,11 @@ namespace eval ::tenphasor::record {
     variable minimum {l 0.15 wn 0.42 wp 0.42}
     variable units_range {1 8}
     variable stages_range {1 20}
+
+    # Output stage parts, each one inverter-sized pair of devices. The
+    # layout draws every device as one finger, so widths stop at 8 um.
+    variable stage_parts {window pulse reset drive sense hold}
+    variable stage_width_max 8.0
 }
 
 proc ::tenphasor::record::Fail {source message} {
@@ -91,7 +96,7 @@ proc ::tenphasor::record::validate {record {source "(given)"}} {
     variable units_range
     variable stages_range
 
-    CheckKeys $source record $record [list stages {*}[dict values $set_keys]]
+    CheckKeys $source record $record [list stages {*}[dict values $set_keys] out_stage]
     CheckInteger $source stages [dict get $record stages] $stages_range
 
     foreach key [dict values $set_keys] {
@@ -108,7 +113,33 @@ proc ::tenphasor::record::validate {record {source "(given)"}} {
             }
         }
     }
+    CheckStage $source [dict get $record out_stage]
     return $record
+}
+
+proc ::tenphasor::record::CheckStage {source stage} {
+    variable stage_parts
+    variable minimum
+    variable stage_width_max
+
+    CheckKeys $source out_stage $stage $stage_parts
+    foreach part $stage_parts {
+        set device [dict get $stage $part]
+        set where "out_stage $part"
+        CheckKeys $source $where $device {wn wp l}
+        dict for {name limit} $minimum {
+            set value [dict get $device $name]
+            if {![IsNumber $value]} {
+                Fail $source "$where $name \"$value\" is not a number"
+            }
+            if {$value < $limit} {
+                Fail $source "$where $name $value is below the $limit um minimum"
+            }
+            if {$name ne "l" && $value > $stage_width_max} {
+                Fail $source "$where $name $value is above the $stage_width_max um maximum"
+            }
+        }
+    }
 }
 
 proc ::tenphasor::record::SameDevice {first second} {

@@ -53,21 +53,61 @@ proc ::tenphasor::size::Write {path lines} {
     return $path
 }
 
-proc ::tenphasor::size::InverterLines {source cell device} {
+# One single-finger device line
+proc ::tenphasor::size::Device {name drain gate source type w l} {
     variable diffusion
-    lappend lines [Header $source] ".subckt $cell in out VDD VSS"
-    foreach {name width bulk model} {
-        XMP wp VDD sky130_fd_pr__pfet_01v8
-        XMN wn VSS sky130_fd_pr__nfet_01v8
-    } {
-        set w [dict get $device $width]
-        set area [Number [expr {$w * $diffusion}]]
-        set perimeter [Number [expr {2.0 * ($w + $diffusion)}]]
-        lappend lines [join [list $name out in $bulk $bulk $model \
-            w=[Number $w] l=[Number [dict get $device l]] \
-            ad=$area as=$area pd=$perimeter ps=$perimeter nf=1]]
+    set area [Number [expr {$w * $diffusion}]]
+    set perimeter [Number [expr {2.0 * ($w + $diffusion)}]]
+    set bulk [expr {$type eq "pfet" ? "VDD" : "VSS"}]
+    join [list $name $drain $gate $source $bulk sky130_fd_pr__${type}_01v8 \
+        w=[Number $w] l=[Number $l] \
+        ad=$area as=$area pd=$perimeter ps=$perimeter nf=1]
+}
+
+proc ::tenphasor::size::InverterLines {source cell device} {
+    set l [dict get $device l]
+    lappend lines [Header $source] ".subckt $cell in out VDD VSS" \
+        [Device XMP out in VDD pfet [dict get $device wp] $l] \
+        [Device XMN out in VSS nfet [dict get $device wn] $l] \
+        .ends
+}
+
+# The output stage. Its pulse is low from the rising edge of its own phase
+# until the next phase rises, and pulls the output up; the pulse of the
+# stage two phases on, inverted, pulls it down; a weak keeper holds it.
+proc ::tenphasor::size::OutStageLines {source stage} {
+    foreach part [dict keys $stage] {
+        set $part [dict get $stage $part]
     }
-    lappend lines .ends
+    lappend lines [Header $source] \
+        ".subckt tp_out_stage phase next pulse reset out VDD VSS"
+
+    lappend lines "* window, high while the next phase is low" \
+        [Device XWP window next VDD pfet [dict get $window wp] [dict get $window l]] \
+        [Device XWN window next VSS nfet [dict get $window wn] [dict get $window l]]
+
+    # The phase device sits next to the output, so the stack node is
+    # already low when the phase rises.
+    lappend lines "* pulse, NAND of the phase and the window" \
+        [Device XPP pulse phase VDD pfet [dict get $pulse wp] [dict get $pulse l]] \
+        [Device XPW pulse window VDD pfet [dict get $pulse wp] [dict get $pulse l]] \
+        [Device XNP pulse phase stack nfet [dict get $pulse wn] [dict get $pulse l]] \
+        [Device XNW stack window VSS nfet [dict get $pulse wn] [dict get $pulse l]]
+
+    lappend lines "* reset, the other stage's pulse inverted" \
+        [Device XRP clear reset VDD pfet [dict get $reset wp] [dict get $reset l]] \
+        [Device XRN clear reset VSS nfet [dict get $reset wn] [dict get $reset l]]
+
+    lappend lines "* drive" \
+        [Device XDP out pulse VDD pfet [dict get $drive wp] [dict get $drive l]] \
+        [Device XDN out clear VSS nfet [dict get $drive wn] [dict get $drive l]]
+
+    lappend lines "* keeper" \
+        [Device XSP sense out VDD pfet [dict get $sense wp] [dict get $sense l]] \
+        [Device XSN sense out VSS nfet [dict get $sense wn] [dict get $sense l]] \
+        [Device XHP out sense VDD pfet [dict get $hold wp] [dict get $hold l]] \
+        [Device XHN out sense VSS nfet [dict get $hold wn] [dict get $hold l]] \
+        .ends
 }
 
 # Parallel units are repeated instances, never m=, which ngspice can drop
@@ -106,14 +146,20 @@ proc ::tenphasor::size::GeneratorLines {source record} {
 
     set inputs {clkp clkp clkn clkn}
     for {set stage 1} {$stage <= $stages} {incr stage} {
-        if {$stage == $stages} {
-            # A schematic transient at tt, 1.8 V, 860 MHz has out1 a quarter period behind out0, so lo90 lags lo0.
-            set outputs {lo0 lo90 lo180 lo270}
-        } else {
-            set outputs [lmap k {0 1 2 3} {string cat s$stage _ $k}]
-        }
+        set outputs [lmap k {0 1 2 3} {string cat s$stage _ $k}]
         lappend lines [join [list xs$stage {*}$inputs {*}$outputs VDD VSS tp_quad_corrector]]
         set inputs $outputs
+    }
+
+    # A schematic transient at tt, 1.8 V, 860 MHz has out1 of the last
+    # corrector a quarter period behind out0, so lo90 lags lo0. Stage k
+    # rises with phase k and falls with phase k + 2, whose pulse it takes.
+    set pins {lo0 lo90 lo180 lo270}
+    foreach k {0 1 2 3} {
+        set next [expr {($k + 1) % 4}]
+        set opposite [expr {($k + 2) % 4}]
+        lappend lines [join [list xo$k [lindex $inputs $k] [lindex $inputs $next] \
+            pulse$k pulse$opposite [lindex $pins $k] VDD VSS tp_out_stage]]
     }
     lappend lines .ends
 }
@@ -130,6 +176,8 @@ proc ::tenphasor::size::emit {record source folder} {
     }
     lappend written [Write [file join $folder tp_quad_corrector.spice] \
         [CorrectorLines $source $record]]
+    lappend written [Write [file join $folder tp_out_stage.spice] \
+        [OutStageLines $source [dict get $record out_stage]]]
     lappend written [Write [file join $folder tp_quad_gen.spice] \
         [GeneratorLines $source $record]]
     return $written
