@@ -92,7 +92,7 @@ test bench-1.6 {a bad option} -body {
 } -result {2 1 1 {}}
 
 test bench-1.7 {-sweep takes no single corner} -body {
-    refused {-corner names one corner*} -sweep -corner tt
+    refused {-corner names corners, and -sweep*} -sweep -corner tt
 } -result {2 1 1 {}}
 
 test bench-1.8 {-keep with more than one run} -body {
@@ -100,6 +100,38 @@ test bench-1.8 {-keep with more than one run} -body {
 } -result {2 1 1 {}}
 
 # Worst of each sense, in both orders
+test bench-1.11 {an unknown bench} -body {
+    refused {unknown bench "ring", expected one of phase, out_stage} -bench ring
+} -result {2 1 1 {}}
+
+test bench-1.12 {-param without a value, with a garbled value, or naming a run's own parameter} -body {
+    list [refused {-param "duty" is not name=value} -param duty] \
+        [refused {-param duty "4o" is not a number} -param duty=4o] \
+        [refused {-param f is set by the run or given twice} -param f=1e9] \
+        [refused {-param duty is set by the run or given twice} -param "duty=40 duty=30"]
+} -result [lrepeat 4 {2 1 1 {}}]
+
+test bench-1.13 {a list of corners stops at the first unknown one} -body {
+    refused {unknown process or corner "nokit"*} -corner tt,nokit
+} -result {2 1 1 {}}
+
+test bench-1.14 {deck parameters run as every combination, in the order given} -body {
+    ::tenphasor::bench::Parameters "duty=45,40 split=1,10"
+} -result {{duty 45.0 split 1.0} {duty 45.0 split 10.0} {duty 40.0 split 1.0} {duty 40.0 split 10.0}}
+
+test bench-1.15 {no deck parameters make one run} -body {
+    ::tenphasor::bench::Parameters ""
+} -result {{}}
+
+test bench-1.16 {a run's label and place carry its deck parameters} -body {
+    list [::tenphasor::bench::Label tt 860e6 "" {duty 40.0 split 10.0}] \
+        [::tenphasor::bench::Where tt 860e6 3 {duty 40.0}]
+} -result {tt_860mhz_duty40_split10 {tt, 860 MHz, duty 40, seed 3}}
+
+test bench-1.17 {the output-stage bench reads its edge figures after the phase figures} -body {
+    lrange [dict keys [::tenphasor::bench::Figures out_stage]] end-2 end
+} -result {fit_gap_deg edge_err_deg edge_gap_deg}
+
 test bench-2.1 {a signed figure's worst is its largest magnitude, either sign first} -body {
     list [::tenphasor::bench::worst signed {-0.8 0.5}] \
         [::tenphasor::bench::worst signed {0.5 -0.8}] \

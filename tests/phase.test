@@ -1,4 +1,4 @@
-# Phase bench: the control block of benches/phase.sp on ideal PWL outputs
+# Phase and output-stage benches: their control blocks on ideal PWL outputs
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -184,6 +184,56 @@ test phase-count-rounding {a run length where mean()*length falls under the coun
     }
     misses $values err_max_deg 0 0.01 duty_min_pct 50 0.05 period_err_ppm 0 5
 } -result {}
+
+test phase-open-rise {a rise in the window whose fall comes after the end is left out} -body {
+    set values [figures open-rise -scale {lo180 2} -duty {lo180 60} -phase {lo180 130}]
+    expr {[dict get $values period_err_ppm] > 1e5}
+} -result 1
+
+# Output-stage bench: the rising-edge error that split pairs should give,
+# half the split of a period on lo90 and lo270
+proc stage {name args} {
+    figures $name -bench out_stage.sp {*}$args
+}
+
+test stage-edge-hand {a 10-point split expects 18 degrees, and outputs that show it read no gap} -body {
+    misses [stage edge-hand -set {duty 40 split 10} -frequency 470e6 \
+            -phase {lo90 108 lo270 288}] \
+        edge_err_deg 18 1e-9 edge_gap_deg 0 0.01
+} -result {}
+
+test stage-edge-past {0.3 degrees past the expected error on lo90 reads 0.3} -body {
+    misses [stage edge-past -set {duty 45 split 1} -phase {lo90 92.1 lo270 271.8}] \
+        edge_err_deg 1.8 1e-9 edge_gap_deg 0.3 0.01
+} -result {}
+
+test stage-edge-worst {the larger gap, on lo90 then on lo270} -body {
+    concat \
+        [misses [stage worst-lo90 -set {duty 45 split 1} -phase {lo90 92.05 lo270 271.9}] \
+            edge_gap_deg 0.25 0.01] \
+        [misses [stage worst-lo270 -set {duty 45 split 1} -phase {lo90 91.9 lo270 272.05}] \
+            edge_gap_deg 0.25 0.01]
+} -result {}
+
+test stage-edge-opposite {lo180 off by 0.3 degrees with equal pairs reads 0.3} -body {
+    misses [stage edge-opposite -phase {lo180 180.3}] edge_err_deg 0 1e-9 edge_gap_deg 0.3 0.01
+} -result {}
+
+test stage-edge-sense {outputs leading by the split read twice the split, not zero} -body {
+    misses [stage edge-sense -set {duty 45 split 1} -phase {lo90 88.2 lo270 268.2}] \
+        edge_gap_deg 3.6 0.01
+} -result {}
+
+test stage-short-phase {phases 1 and 3 shorter than their ramps stop the run} -body {
+    lassign [simulate short -bench out_stage.sp -set {duty 30 split 10}] status out
+    list [expr {$status != 0}] [regexp -line {^Error: output-stage bench: } $out] \
+        [regexp -line {^err_max_deg = } $out]
+} -result {1 1 0}
+
+test stage-garbled-split {a split that is not a number stops the run} -body {
+    lassign [simulate garbled -bench out_stage.sp -set {split ten}] status out
+    list [expr {$status != 0 || [regexp -line {^Error} $out]}] [regexp -line {^edge_gap_deg = } $out]
+} -result {1 0}
 
 file delete -force $cases
 cleanupTests

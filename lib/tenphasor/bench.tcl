@@ -7,7 +7,7 @@ package require tenphasor::spice
 namespace eval ::tenphasor::bench {
     namespace export main worst statistics
 
-    variable deck benches/phase.sp
+    variable benches {phase out_stage}
     variable post benches/sinefit.py
     variable limits signoff/quad_gen.limits.toml
     variable cells {tp_inv_l tp_inv_s tp_inv_c tp_quad_corrector tp_out_stage tp_quad_gen}
@@ -31,7 +31,14 @@ namespace eval ::tenphasor::bench {
         fit_gap_deg     max
     }
 
+    # Figures that one bench prints besides those
+    variable extra {
+        out_stage {edge_err_deg signed edge_gap_deg max}
+    }
+
     variable spec {
+        bench  {value phase}
+        param  {value ""}
         corner {value ""}
         vdd    {value ""}
         temp   {value ""}
@@ -91,6 +98,13 @@ proc ::tenphasor::bench::Options {arguments} {
     dict with options {}
     set usage ::tenphasor::cli::usage_error
 
+    # Benches and their parameters
+    variable benches
+    if {$bench ni $benches} {
+        $usage "bench: unknown bench \"$bench\", expected one of [join $benches {, }]"
+    }
+    set sets [Parameters $param]
+
     # Corners
     set locked [::tenphasor::spice::corners $limits]
     if {$sweep} {
@@ -100,35 +114,39 @@ proc ::tenphasor::bench::Options {arguments} {
             }
         }
         if {$corner ne ""} {
-            $usage "bench: -corner names one corner, and -sweep runs every locked corner"
+            $usage "bench: -corner names corners, and -sweep runs every locked corner"
         }
         set chosen $locked
-    } elseif {$corner eq "" || $corner in $::tenphasor::spice::processes} {
-        if {$corner eq ""} {
-            set corner tt
-        }
-        # tt, fs and sf are corner names too, with the same 1.8 V and 27 C
-        set supply [expr {$vdd eq "" ? 1.8 : [::tenphasor::cli::number bench vdd $vdd]}]
-        set heat [expr {$temp eq "" ? 27 : [::tenphasor::cli::number bench temp $temp]}]
-        if {$supply <= 0} {
-            $usage "bench: -vdd \"$vdd\" is not a positive supply"
-        }
-        set name $corner
-        if {$vdd ne "" || $temp ne ""} {
-            set name [format %s_%gv_%gc $corner $supply $heat]
-        }
-        set chosen [dict create $name [dict create name $name process $corner \
-            vdd $supply temp $heat res typ cap typ]]
-    } elseif {[dict exists $locked $corner]} {
-        foreach name {vdd temp} {
-            if {[dict get $options $name] ne ""} {
-                $usage "bench: corner $corner sets its own supply and temperature, so -$name does not apply"
+    } else {
+        set chosen [dict create]
+        set names [split [expr {$corner eq "" ? "tt" : $corner}] ,]
+        foreach item $names {
+            set item [string trim $item]
+            if {$item in $::tenphasor::spice::processes} {
+                # tt, fs and sf are corner names too, with the same 1.8 V and 27 C
+                set supply [expr {$vdd eq "" ? 1.8 : [::tenphasor::cli::number bench vdd $vdd]}]
+                set heat [expr {$temp eq "" ? 27 : [::tenphasor::cli::number bench temp $temp]}]
+                if {$supply <= 0} {
+                    $usage "bench: -vdd \"$vdd\" is not a positive supply"
+                }
+                set name $item
+                if {$vdd ne "" || $temp ne ""} {
+                    set name [format %s_%gv_%gc $item $supply $heat]
+                }
+                dict set chosen $name [dict create name $name process $item \
+                    vdd $supply temp $heat res typ cap typ]
+            } elseif {[dict exists $locked $item]} {
+                foreach name {vdd temp} {
+                    if {[dict get $options $name] ne ""} {
+                        $usage "bench: corner $item sets its own supply and temperature, so -$name does not apply"
+                    }
+                }
+                dict set chosen $item [dict get $locked $item]
+            } else {
+                $usage "bench: unknown process or corner \"$item\", expected one of\
+                    [join $::tenphasor::spice::processes {, }] or a corner of $limits"
             }
         }
-        set chosen [dict create $corner [dict get $locked $corner]]
-    } else {
-        $usage "bench: unknown process or corner \"$corner\", expected one of\
-            [join $::tenphasor::spice::processes {, }] or a corner of $limits"
     }
 
     # Frequencies
@@ -171,11 +189,14 @@ proc ::tenphasor::bench::Options {arguments} {
     set points_list {}
     dict for {name corner} $chosen {
         foreach frequency $frequencies {
-            if {$mc == 0} {
-                lappend points_list [list $name $corner $frequency ""]
-            }
-            for {set index 0} {$index < $mc} {incr index} {
-                lappend points_list [list $name $corner $frequency [expr {$seed + $index}]]
+            foreach values $sets {
+                if {$mc == 0} {
+                    lappend points_list [list $name $corner $frequency "" $values]
+                }
+                for {set index 0} {$index < $mc} {incr index} {
+                    lappend points_list [list $name $corner $frequency \
+                        [expr {$seed + $index}] $values]
+                }
             }
         }
     }
@@ -183,7 +204,38 @@ proc ::tenphasor::bench::Options {arguments} {
         $usage "bench: -keep writes the waveforms of one run, and this asks for [llength $points_list]"
     }
     return [dict create runs $points_list jobs $jobs points $points record $record \
-        keep $keep mc $mc]
+        keep $keep mc $mc bench $bench names [dict keys [lindex $sets 0]]]
+}
+
+# Deck parameters from "name=value,value name=value", as every combination.
+# The run sets f, vdd and the points a period itself.
+proc ::tenphasor::bench::Parameters {text} {
+    set usage ::tenphasor::cli::usage_error
+    set lists [dict create]
+    foreach item [regexp -all -inline {\S+} $text] {
+        if {![regexp {^([a-z]\w*)=(.+)$} $item -> name values]} {
+            $usage "bench: -param \"$item\" is not name=value"
+        }
+        if {$name in {f vdd npp} || [dict exists $lists $name]} {
+            $usage "bench: -param $name is set by the run or given twice"
+        }
+        set numbers {}
+        foreach value [split $values ,] {
+            lappend numbers [::tenphasor::cli::number bench "param $name" $value]
+        }
+        dict set lists $name $numbers
+    }
+    set sets [list [dict create]]
+    dict for {name numbers} $lists {
+        set grown {}
+        foreach values $sets {
+            foreach number $numbers {
+                lappend grown [dict replace $values $name $number]
+            }
+        }
+        set sets $grown
+    }
+    return $sets
 }
 
 proc ::tenphasor::bench::Cores {} {
@@ -194,8 +246,11 @@ proc ::tenphasor::bench::Cores {} {
 }
 
 # Label of one run, also its folder name
-proc ::tenphasor::bench::Label {name frequency seed} {
+proc ::tenphasor::bench::Label {name frequency seed {values {}}} {
     set label [format %s_%gmhz $name [expr {$frequency / 1e6}]]
+    dict for {parameter value} $values {
+        append label [format _%s%g $parameter $value]
+    }
     if {$seed ne ""} {
         append label _sample_$seed
     }
@@ -208,21 +263,23 @@ proc ::tenphasor::bench::Netlists {} {
 }
 
 # Folder, deck and job script of one run
-proc ::tenphasor::bench::Prepare {base run points} {
-    variable deck
+proc ::tenphasor::bench::Prepare {base bench run points} {
     variable post
-    lassign $run name corner frequency seed
-    set folder [file join $base [Label $name $frequency $seed]]
+    lassign $run name corner frequency seed values
+    set folder [file join $base [Label $name $frequency $seed $values]]
     ::tenphasor::spice::folder $folder
 
-    set title [format "phase bench at %s, %g V, %g C, %g MHz" $name \
+    set title [format "%s bench at %s, %g V, %g C, %g MHz" $bench $name \
         [dict get $corner vdd] [dict get $corner temp] [expr {$frequency / 1e6}]]
+    dict for {parameter value} $values {
+        append title ", $parameter $value"
+    }
     if {$seed ne ""} {
         append title ", mismatch sample seed $seed"
     }
     ::tenphasor::spice::write_deck $folder $title \
-        [::tenphasor::spice::header $corner $seed] [Netlists] $deck \
-        [dict create f $frequency npp $points]
+        [::tenphasor::spice::header $corner $seed] [Netlists] [Deck $bench] \
+        [dict merge [dict create f $frequency npp $points] $values]
 
     set root [Quote [pwd]]
     set here [Quote [file normalize $folder]]
@@ -237,14 +294,31 @@ proc ::tenphasor::bench::Prepare {base run points} {
     return [list $folder $script]
 }
 
+proc ::tenphasor::bench::Deck {bench} {
+    file join benches $bench.sp
+}
+
+# Figures of a bench in print order, with the sense of their worst
+proc ::tenphasor::bench::Figures {bench} {
+    variable figures
+    variable extra
+    set result $figures
+    if {[dict exists $extra $bench]} {
+        set result [dict merge $result [dict get $extra $bench]]
+    }
+    return $result
+}
+
 # A word for bash, in single quotes
 proc ::tenphasor::bench::Quote {word} {
     return "'[string map {' '\\''} $word]'"
 }
 
 # Figures of a finished run, or an error naming the log
-proc ::tenphasor::bench::Read {folder status} {
-    variable figures
+proc ::tenphasor::bench::Read {folder status {figures ""}} {
+    if {$figures eq ""} {
+        set figures [Figures phase]
+    }
     set log [file join $folder run.log]
     set postlog [file join $folder post.log]
     if {![file exists $log]} {
@@ -285,7 +359,7 @@ proc ::tenphasor::bench::Finished {key status} {
     variable State
     lassign [dict get $State(prepared) $key] folder - run
     incr State(finished)
-    if {[catch {Read $folder $status} result]} {
+    if {[catch {Read $folder $status [Figures $State(bench)]} result]} {
         dict set State(results) $key [dict create error $result]
         set line "failed: $result"
     } else {
@@ -296,15 +370,18 @@ proc ::tenphasor::bench::Finished {key status} {
             [dict get $result power_mw] [dict get $result period_err_ppm]]
     }
     if {$State(total) > 1} {
-        lassign $run name - frequency seed
+        lassign $run name - frequency seed values
         puts [format "\[%d/%d\] %s: %s" $State(finished) $State(total) \
-            [Where $name $frequency $seed] $line]
+            [Where $name $frequency $seed $values] $line]
         flush stdout
     }
 }
 
-proc ::tenphasor::bench::Where {name frequency seed} {
+proc ::tenphasor::bench::Where {name frequency seed {values {}}} {
     set text [format "%s, %g MHz" $name [expr {$frequency / 1e6}]]
+    dict for {parameter value} $values {
+        append text [format ", %s %g" $parameter $value]
+    }
     if {$seed ne ""} {
         append text ", seed $seed"
     }
@@ -318,33 +395,34 @@ proc ::tenphasor::bench::Value {value} {
 # Worst of every figure over a set of keys, with where it was seen
 proc ::tenphasor::bench::Summary {keys heading} {
     variable State
-    variable figures
     puts $heading
-    dict for {name sense} $figures {
+    dict for {name sense} [Figures $State(bench)] {
         set values [lmap key $keys {dict get $State(results) $key $name}]
         set index [worst $sense $values]
         lassign [dict get $State(prepared) [lindex $keys $index]] - - run
-        lassign $run corner - frequency seed
+        lassign $run corner - frequency seed parameters
         puts [format "  %-16s %12s  at %s" $name [Value [lindex $values $index]] \
-            [Where $corner $frequency $seed]]
+            [Where $corner $frequency $seed $parameters]]
     }
 }
 
-proc ::tenphasor::bench::Csv {path command results order} {
-    variable figures
+proc ::tenphasor::bench::Csv {path command results order figures names} {
     file mkdir [file dirname $path]
     set channel [open $path w]
     fconfigure $channel -translation lf
     puts $channel "# $command"
     puts $channel "# [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S} -timezone :UTC] UTC"
     puts $channel [join [list corner process vdd_v temp_c res cap f_hz seed \
-        {*}[dict keys $figures] status] ,]
+        {*}$names {*}[dict keys $figures] status] ,]
     foreach key $order {
         lassign $key - run
-        lassign $run name corner frequency seed
+        lassign $run name corner frequency seed values
         set row [list $name [dict get $corner process] [dict get $corner vdd] \
             [dict get $corner temp] [dict get $corner res] [dict get $corner cap] \
             [format %g $frequency] $seed]
+        foreach parameter $names {
+            lappend row [format %g [dict get $values $parameter]]
+        }
         set result [dict get $results [lindex $key 0]]
         if {[dict exists $result error]} {
             lappend row {*}[lrepeat [dict size $figures] ""] \
@@ -362,22 +440,22 @@ proc ::tenphasor::bench::Csv {path command results order} {
 
 proc ::tenphasor::bench::main {arguments} {
     variable State
-    variable figures
     variable limits
     set settings [Options $arguments]
     dict with settings {}
+    set figures [Figures $bench]
 
     # Run folders and job scripts
-    variable deck
     variable post
-    foreach path [list $deck $post {*}[Netlists]] {
+    foreach path [list [Deck $bench] $post {*}[Netlists]] {
         if {![file readable $path]} {
             return -code error "bench: cannot read $path"
         }
     }
-    set base [file join build runs phase]
+    set base [file join build runs $bench]
     file mkdir $base
     array unset State
+    set State(bench) $bench
     set State(prepared) [dict create]
     set State(results) [dict create]
     set State(finished) 0
@@ -386,7 +464,7 @@ proc ::tenphasor::bench::main {arguments} {
     set order {}
     set key 0
     foreach run $runs {
-        lassign [Prepare $base $run $points] folder script
+        lassign [Prepare $base $bench $run $points] folder script
         dict set State(prepared) $key [list $folder $script $run]
         lappend scripts $key $script
         lappend order [list $key $run]
@@ -427,8 +505,8 @@ proc ::tenphasor::bench::main {arguments} {
         puts "not locked (period error over $limit ppm): [llength $unlocked] of [llength $good] runs"
         foreach key $unlocked {
             lassign [dict get $State(prepared) $key] - - run
-            lassign $run name - frequency seed
-            puts [format "  %s, %s ppm, err_max %s deg" [Where $name $frequency $seed] \
+            lassign $run name - frequency seed values
+            puts [format "  %s, %s ppm, err_max %s deg" [Where $name $frequency $seed $values] \
                 [Value [dict get $State(results) $key period_err_ppm]] \
                 [Value [dict get $State(results) $key err_max_deg]]]
         }
@@ -441,13 +519,13 @@ proc ::tenphasor::bench::main {arguments} {
         set groups [dict create]
         foreach key $good {
             lassign [dict get $State(prepared) $key] - - run
-            lassign $run name - frequency
-            dict lappend groups [list $name $frequency] $key
+            lassign $run name - frequency - values
+            dict lappend groups [list $name $frequency $values] $key
         }
         dict for {group keys} $groups {
-            lassign $group name frequency
+            lassign $group name frequency values
             puts ""
-            puts "Monte Carlo at [Where $name $frequency {}], [llength $keys] samples"
+            puts "Monte Carlo at [Where $name $frequency {} $values], [llength $keys] samples"
             dict for {figure sense} $figures {
                 set values [lmap key $keys {dict get $State(results) $key $figure}]
                 lassign [statistics $values] mean sigma
@@ -467,7 +545,8 @@ proc ::tenphasor::bench::main {arguments} {
     }
     if {$record ne ""} {
         set path [file join runs $record.csv]
-        Csv $path "tenphasor bench [join $arguments { }]" $State(results) $order
+        Csv $path "tenphasor bench [join $arguments { }]" $State(results) $order \
+            $figures $names
         puts "record: $path"
     }
 
@@ -475,8 +554,8 @@ proc ::tenphasor::bench::main {arguments} {
         set messages {}
         foreach key $failed {
             lassign [dict get $State(prepared) $key] - - run
-            lassign $run name - frequency seed
-            lappend messages "[Where $name $frequency $seed]: [dict get $State(results) $key error]"
+            lassign $run name - frequency seed values
+            lappend messages "[Where $name $frequency $seed $values]: [dict get $State(results) $key error]"
         }
         return -code error "[llength $failed] of $State(total) runs failed: [join $messages {; }]"
     }

@@ -132,11 +132,16 @@ proc ::tenphasor::spice::folder {path} {
 }
 
 # run.sp in the folder: title, header, cells, the deck without its title,
-# then the run's parameters, which win because ngspice keeps the last .param
+# then the run's parameters, which win because ngspice keeps the last .param.
+# The deck is taken to sit one folder below the project's.
 proc ::tenphasor::spice::write_deck {folder title header cells deck parameters} {
     set text [Slurp $deck]
     set body [join [lrange [split $text \n] 1 end] \n]
     regsub -all -line {^\.end\s*$} $body "" body
+
+    # $ROOT is the project's folder, as signoff reads it in a deck
+    set root [file dirname [file dirname [file normalize $deck]]]
+    set body [string map [list {$ROOT} $root] $body]
     set lines [list "* $title" $header]
     foreach cell $cells {
         lappend lines ".include [file normalize $cell]"

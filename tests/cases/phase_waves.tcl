@@ -1,27 +1,39 @@
-# Phase bench decks driven by ideal PWL outputs in place of tp_quad_gen
+# Phase and output-stage bench decks driven by ideal PWL outputs in place of the block
 
 namespace eval ::phase_waves {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable bench [file join $root benches phase.sp]
     variable outputs {lo0 lo90 lo180 lo270}
     variable edge 20e-12
 }
 lappend auto_path [file join $::phase_waves::root lib]
 package require tenphasor::spice
 
-# The parameter lines, the .tran line and the control block of the bench, as
-# they stand in benches/phase.sp
-proc ::phase_waves::bench_parts {} {
-    variable bench
+# The parameter lines, the .tran line and the control blocks of a bench in
+# benches/, with the files it includes from the project
+proc ::phase_waves::bench_parts {name} {
+    variable root
+    set bench [file join $root benches $name]
     set channel [open $bench r]
     set text [read $channel]
     close $channel
+
+    # included files, as signoff and the tool read them
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+\$ROOT/(\S+)\s*$} $line -> relative]} {
+            set channel [open [file join $root $relative] r]
+            lappend lines {*}[split [read $channel] \n]
+            close $channel
+        } else {
+            lappend lines $line
+        }
+    }
 
     set parameters {}
     set tran ""
     set control {}
     set inside 0
-    foreach line [split $text \n] {
+    foreach line $lines {
         if {[regexp {^\.control\s*$} $line]} {
             set inside 1
         }
@@ -88,6 +100,8 @@ proc ::phase_waves::points {period phase duty pattern until vdd end} {
 #   -flat     level in volts held for the whole run
 #   -until    input periods after which the output stops switching
 # The others take one value:
+#   -bench    deck in benches/, phase.sp unless given
+#   -set      dict of deck parameters, set after the deck's own
 #   -stop     SPICE expression in place of the stop time of the .tran line
 #   -corners  corners of a quiet PWL source, which changes only the number
 #             of time points
@@ -97,7 +111,7 @@ proc ::phase_waves::deck {folder args} {
 
     set options [dict create -frequency 860e6 -vdd 1.8 -load 324 \
         -phase {lo0 0 lo90 90 lo180 180 lo270 270} -duty {} -scale {} \
-        -pattern {} -flat {} -until {} -stop "" -corners 0]
+        -pattern {} -flat {} -until {} -stop "" -corners 0 -bench phase.sp -set {}]
     foreach {name value} $args {
         if {![dict exists $options $name]} {
             error "unknown option \"$name\""
@@ -109,7 +123,7 @@ proc ::phase_waves::deck {folder args} {
     }
     set frequency [dict get $options -frequency]
     set vdd [dict get $options -vdd]
-    set parts [bench_parts]
+    set parts [bench_parts [dict get $options -bench]]
 
     # run length from the bench's own .tran
     set values [dict create f $frequency vdd $vdd]
@@ -130,8 +144,12 @@ proc ::phase_waves::deck {folder args} {
             "\\1\{[dict get $options -stop]\}" tran
     }
 
-    set lines [list "Phase bench on ideal outputs, case [file tail $folder]" \
-        ".param vdd=$vdd" ".param f=$frequency" {*}[dict get $parts parameters] ""]
+    set lines [list "Bench on ideal outputs, case [file tail $folder]" \
+        ".param vdd=$vdd" ".param f=$frequency" {*}[dict get $parts parameters]]
+    dict for {name value} [dict get $options -set] {
+        lappend lines ".param $name = $value"
+    }
+    lappend lines ""
 
     # outputs
     foreach out $outputs {

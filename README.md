@@ -53,7 +53,7 @@ prints after each run.
 | `tenphasor model [-ab 3.4] [-G 10] [-a A] [-stages 1:6] [-fratio 1.0:4.0:0.05]` | phase error of the linear corrector model against f/fc |
 | `tenphasor size -emit [-out DIR] [-record FILE]` | writes the netlists from the record |
 | `tenphasor layout [-out DIR] [-record FILE]` | draws every cell in Magic into `build/` |
-| `tenphasor bench [-corner tt] [-vdd 1.8] [-temp 27] [-f 860e6] [-mc N] [-seed 1] [-sweep] [-jobs N] [-points 100] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, at one point, a Monte Carlo or a sweep |
+| `tenphasor bench [-bench phase] [-corner tt,...] [-vdd 1.8] [-temp 27] [-f 860e6,...] [-param "name=v,... ..."] [-mc N] [-seed 1] [-sweep] [-jobs N] [-points 100] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, or the output-stage bench, at one point, a Monte Carlo or a sweep |
 | `char`, `size` (search), `bench -extracted`, `drc`, `lvs`, `pex`, `sheet` | not built yet |
 
 A bad option, range or record stops with one line and exit status 2 before
