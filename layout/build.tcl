@@ -20,6 +20,10 @@ proc ::tplayout::build {record out} {
     file mkdir [file join $out mag] [file join $out gds]
     cd [file join $out mag]
 
+    # Stale views go first. A cell loaded from an old .mag keeps its subcell
+    # instances through erase, and a changed record then moves the wrong one.
+    file delete {*}[glob -nocomplain *.mag]
+
     foreach cell {tp_inv_l tp_inv_s tp_inv_c} {
         if {[dict exists $cells $cell]} {
             inverter $cell [dict get $cells $cell] $geometry
