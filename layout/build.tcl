@@ -3,7 +3,7 @@
 # Run by tenphasor layout, which sets ::tplayout::params (record, out) first.
 
 set here [file dirname [file normalize [info script]]]
-foreach part {rules inverter corrector} {
+foreach part {rules inverter corrector out_stage} {
     source [file join $here $part.tcl]
 }
 
@@ -29,13 +29,14 @@ proc ::tplayout::build {record out} {
             inverter $cell [dict get $cells $cell] $geometry
         }
     }
-    set size [corrector $record $geometry]
+    set sizes [dict create tp_quad_corrector [corrector $record $geometry]]
+    dict set sizes tp_out_stage [dict filter [out_stage $record] key width height]
 
     writeall force
-    foreach cell [concat [dict keys $cells] tp_quad_corrector] {
+    foreach cell [concat [dict keys $cells] tp_quad_corrector tp_out_stage] {
         load $cell
         select top cell
         gds write [file join .. gds $cell.gds]
     }
-    return $size
+    return $sizes
 }

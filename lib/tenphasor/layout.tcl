@@ -59,7 +59,9 @@ proc ::tenphasor::layout::main {arguments} {
     if {[lindex $result 0] ne "ok"} {
         return -code error "layout: [lrange $result 1 end], see $log"
     }
-    puts [format "tp_quad_corrector %.2f x %.2f um" {*}[lrange $result 1 2]]
+    dict for {cell size} [lindex $result 1] {
+        puts [format "%s %.2f x %.2f um" $cell [dict get $size width] [dict get $size height]]
+    }
     foreach gds [lsort [glob -nocomplain -directory [file join $out gds] *.gds]] {
         puts "wrote $gds"
     }
@@ -72,14 +74,14 @@ set code [catch {
     package require tenphasor::record
     source {@ROOT@/layout/build.tcl}
     set record [::tenphasor::record::read_file {@RECORD@}]
-    set size [::tplayout::build $record {@OUT@}]
+    set sizes [::tplayout::build $record {@OUT@}]
 } message]
 set channel [open {@STATUS@} w]
 if {$code} {
     puts $channel [list error [lindex [split $message \n] 0]]
     puts stderr $::errorInfo
 } else {
-    puts $channel [list ok [dict get $size width] [dict get $size height]]
+    puts $channel [list ok $sizes]
 }
 close $channel
 quit -noprompt
