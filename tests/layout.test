@@ -5,6 +5,9 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set tool [file join $root bin tenphasor]
+lappend auto_path [file join $root lib]
+source [file join $root tests helpers.tcl]
+package require tenphasor::record
 
 # Runs the tool from the repository root, returns {status stderr}
 proc layout_run {args} {
@@ -53,4 +56,30 @@ test layout-2.1 {the committed record gives a GDS for each cell} -setup {
     list $status $files
 } -cleanup {
     file delete -force $out
-} -result {0 {tp_inv_c.gds tp_inv_l.gds tp_inv_s.gds tp_quad_corrector.gds}}
+} -result {0 {tp_inv_c.gds tp_inv_l.gds tp_inv_s.gds tp_out_stage.gds tp_quad_corrector.gds}}
+
+# Height of tp_out_stage as printed by one run
+proc stage_height {args} {
+    global tool
+    lassign [run $tool layout {*}$args] status out
+    regexp {tp_out_stage [0-9.]+ x ([0-9.]+) um} $out -> height
+    return $height
+}
+
+test layout-2.2 {an 8 um driver PMOS raises the output stage by what it adds to the widest PMOS} -setup {
+    set record [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
+    set widest 0
+    dict for {part size} [dict get $record out_stage] {
+        set widest [expr {max($widest, [dict get $size wp])}]
+    }
+    dict set record out_stage drive wp 8.0
+    set path [makeFile [list dict create {*}$record] wide_drive.tcl]
+    set out [file join [temporaryDirectory] stage]
+} -body {
+    set normal [stage_height -out $out]
+    set wide [stage_height -out $out -record $path]
+    format %.2f [expr {$wide - $normal - (8.0 - $widest)}]
+} -cleanup {
+    removeFile wide_drive.tcl
+    file delete -force $out
+} -result 0.00
