@@ -210,3 +210,27 @@ shield, so the mirror maps phase 0 onto phase 2 and phase 1 onto phase 3. Each
 unit reaches the tracks through its own metal-2 stubs. Correctors abut left
 to right, and the output tracks of one stage become the input tracks of the
 next.
+
+The output stage `tp_out_stage` is one row of single-finger devices, with
+the NMOS on the VSS rail at the bottom edge and the PMOS under the VDD rail,
+and it ties its own wells. Like a unit inverter it can be flipped about its
+VSS rail. From the left, the columns are the window inverter, the pulse NAND
+with its phase device next to the pulse drain, the reset inverter, the
+driver, whose gate is split between clear and pulse, and the hold and sense
+inverters of the keeper. The channel between the rows carries the inner nets
+on local interconnect and the five pin pads on metal 1, all in one band. The
+cell draws no metal 2 or metal 3. A stub lands on a pad 0.14 um from its left
+end in the upper row and 0.54 um from it in the lower one.
+
+With the committed record the cell is 7.87 um wide and 9.07 um high, and
+its pads are 0.32 um high, centred 4.285 um above the VSS edge.
+
+| pin | metal 1 pad, x (um) |
+| --- | --- |
+| `next` | 0.975 to 1.655 |
+| `pulse` | 1.795 to 2.475 |
+| `phase` | 2.615 to 3.295 |
+| `reset` | 3.805 to 4.485 |
+| `out` | 4.625 to 5.305 |
+| `VSS` | rail, 0 to 0.30 um high |
+| `VDD` | rail, the top 0.30 um |
