@@ -103,41 +103,36 @@ proc ::tenphasor::record::validate {record {source "(given)"}} {
         set device [dict get $record $key]
         CheckKeys $source $key $device $device_keys
         CheckInteger $source "$key units" [dict get $device units] $units_range
-        dict for {name limit} $minimum {
-            set value [dict get $device $name]
-            if {![IsNumber $value]} {
-                Fail $source "$key $name \"$value\" is not a number"
-            }
-            if {$value < $limit} {
-                Fail $source "$key $name $value is below the $limit um minimum"
-            }
-        }
+        CheckSizes $source $key $device ""
     }
-    CheckStage $source [dict get $record out_stage]
-    return $record
-}
 
-proc ::tenphasor::record::CheckStage {source stage} {
+    # output stage
     variable stage_parts
-    variable minimum
     variable stage_width_max
-
+    set stage [dict get $record out_stage]
     CheckKeys $source out_stage $stage $stage_parts
     foreach part $stage_parts {
         set device [dict get $stage $part]
-        set where "out_stage $part"
-        CheckKeys $source $where $device {wn wp l}
-        dict for {name limit} $minimum {
-            set value [dict get $device $name]
-            if {![IsNumber $value]} {
-                Fail $source "$where $name \"$value\" is not a number"
-            }
-            if {$value < $limit} {
-                Fail $source "$where $name $value is below the $limit um minimum"
-            }
-            if {$name ne "l" && $value > $stage_width_max} {
-                Fail $source "$where $name $value is above the $stage_width_max um maximum"
-            }
+        CheckKeys $source "out_stage $part" $device {wn wp l}
+        CheckSizes $source "out_stage $part" $device $stage_width_max
+    }
+    return $record
+}
+
+# Length and widths against their lower limits, and the widths against an
+# upper one unless it is ""
+proc ::tenphasor::record::CheckSizes {source where device most} {
+    variable minimum
+    dict for {name limit} $minimum {
+        set value [dict get $device $name]
+        if {![IsNumber $value]} {
+            Fail $source "$where $name \"$value\" is not a number"
+        }
+        if {$value < $limit} {
+            Fail $source "$where $name $value is below the $limit um minimum"
+        }
+        if {$most ne "" && $name ne "l" && $value > $most} {
+            Fail $source "$where $name $value is above the $most um maximum"
         }
     }
 }

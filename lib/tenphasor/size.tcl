@@ -75,39 +75,38 @@ proc ::tenphasor::size::InverterLines {source cell device} {
 # The output stage. Its pulse is low from the rising edge of its own phase
 # until the next phase rises, and pulls the output up; the pulse of the
 # stage two phases on, inverted, pulls it down; a weak keeper holds it.
+# The phase device of the NAND sits next to the output, so the stack node
+# is already low when the phase rises.
 proc ::tenphasor::size::OutStageLines {source stage} {
-    foreach part [dict keys $stage] {
-        set $part [dict get $stage $part]
-    }
     lappend lines [Header $source] \
         ".subckt tp_out_stage phase next pulse reset out VDD VSS"
-
-    lappend lines "* window, high while the next phase is low" \
-        [Device XWP window next VDD pfet [dict get $window wp] [dict get $window l]] \
-        [Device XWN window next VSS nfet [dict get $window wn] [dict get $window l]]
-
-    # The phase device sits next to the output, so the stack node is
-    # already low when the phase rises.
-    lappend lines "* pulse, NAND of the phase and the window" \
-        [Device XPP pulse phase VDD pfet [dict get $pulse wp] [dict get $pulse l]] \
-        [Device XPW pulse window VDD pfet [dict get $pulse wp] [dict get $pulse l]] \
-        [Device XNP pulse phase stack nfet [dict get $pulse wn] [dict get $pulse l]] \
-        [Device XNW stack window VSS nfet [dict get $pulse wn] [dict get $pulse l]]
-
-    lappend lines "* reset, the other stage's pulse inverted" \
-        [Device XRP clear reset VDD pfet [dict get $reset wp] [dict get $reset l]] \
-        [Device XRN clear reset VSS nfet [dict get $reset wn] [dict get $reset l]]
-
-    lappend lines "* drive" \
-        [Device XDP out pulse VDD pfet [dict get $drive wp] [dict get $drive l]] \
-        [Device XDN out clear VSS nfet [dict get $drive wn] [dict get $drive l]]
-
-    lappend lines "* keeper" \
-        [Device XSP sense out VDD pfet [dict get $sense wp] [dict get $sense l]] \
-        [Device XSN sense out VSS nfet [dict get $sense wn] [dict get $sense l]] \
-        [Device XHP out sense VDD pfet [dict get $hold wp] [dict get $hold l]] \
-        [Device XHN out sense VSS nfet [dict get $hold wn] [dict get $hold l]] \
-        .ends
+    foreach {comment devices} {
+        "window, high while the next phase is low" {
+            XWP window next VDD pfet window   XWN window next VSS nfet window
+        }
+        "pulse, NAND of the phase and the window" {
+            XPP pulse phase VDD pfet pulse    XPW pulse window VDD pfet pulse
+            XNP pulse phase stack nfet pulse  XNW stack window VSS nfet pulse
+        }
+        "reset, the other stage's pulse inverted" {
+            XRP clear reset VDD pfet reset    XRN clear reset VSS nfet reset
+        }
+        "drive" {
+            XDP out pulse VDD pfet drive      XDN out clear VSS nfet drive
+        }
+        "keeper" {
+            XSP sense out VDD pfet sense      XSN sense out VSS nfet sense
+            XHP out sense VDD pfet hold       XHN out sense VSS nfet hold
+        }
+    } {
+        lappend lines "* $comment"
+        foreach {name drain gate source_node type part} $devices {
+            set size [dict get $stage $part]
+            set width [dict get $size [expr {$type eq "pfet" ? "wp" : "wn"}]]
+            lappend lines [Device $name $drain $gate $source_node $type $width [dict get $size l]]
+        }
+    }
+    lappend lines .ends
 }
 
 # Parallel units are repeated instances, never m=, which ngspice can drop

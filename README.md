@@ -131,10 +131,14 @@ against `lo0`.
 | `spread_deg` | largest max-minus-min of an output's per-period error over the window |
 | `fit_err_90_deg` and so on, `fit_gap_deg` | the errors from a least-squares fit of the fundamental to each gate (`benches/sinefit.py`), and their largest gap to the crossing errors |
 
-An output with fewer than two rising crossings in the window, or a run cut
-short, voids the run with an `Error:` line. An output that stops or skips
-inside the window still prints its figures, and its count of edges puts it
-far outside the `locked` row. The rows `locked_spread` and
+The control script and the mixer quad sit in `benches/crossings.inc` and
+`benches/mixer_quad.inc`, which both benches include through `$ROOT` as
+signoff reads it. An output with fewer than two rising crossings in the
+window, or a run cut short, voids the run with an `Error:` line. An output
+that stops or skips inside the window still prints its figures, and its
+count of edges puts it far outside the `locked` row. A rise in the window
+whose fall comes after the end of the run (an output at half rate) is left
+out of the count, so such a run prints figures too. The rows `locked_spread` and
 `mc_locked_spread` of `signoff/quad_gen.toml` hold `spread_deg` to 0.2
 degrees at every corner, band edge and Monte Carlo sample, so that a ring
 held by the injection but not quenched by it cannot hide behind the
@@ -142,11 +146,14 @@ eight-period means. They extend `locked` and `mc_locked`, whose pending rows
 hold them open until the generator is laid out.
 
 `tenphasor bench` runs the same deck with ngspice, one thread a run, in its
-own folder under `build/runs/phase/`. It writes the kit's combined library
+own folder under `build/runs/phase/` (`build/runs/out_stage/` for
+`-bench out_stage`). It writes the kit's combined library
 with the corner written out, as signoff does, takes the kit's mismatch
 sections with `-mc`, and gives sample i the seed `-seed` + i. `-corner`
 takes a process with `-vdd` and `-temp`, or a corner name of the limits
-file, which brings its own supply, temperature and res/cap corner.
+file, which brings its own supply, temperature and res/cap corner, or a
+comma-separated list of either. `-param "duty=50,40 split=0,10"` sets deck
+parameters and runs every combination of them.
 `-sweep` runs every locked corner at the locked frequencies (or at those of
 `-f 470e6,665e6`) in a pool of `-jobs` one-thread runs, prints a line as each
 point ends, then lists the points that do not lock (period error over the
@@ -174,25 +181,127 @@ up to 3.3 degrees. The bench therefore keeps 100 points a period.
 
 ### Start record on the schematic
 
-`runs/phase_grid_schematic.csv` holds the sweep of the committed record over
-the 23 corners at 470, 665 and 860 MHz (146 s with 8 jobs). The start record
-has no output stage yet, so the last corrector drives the switch gates.
+`runs/phase_grid_schematic.csv` holds the sweep of the committed record, six
+correctors and the four output stages, over the 23 corners at 470, 665 and
+860 MHz (`tenphasor bench -sweep -f 470e6,665e6,860e6 -jobs 6 -record
+phase_grid_schematic`). The sweep without the output stages stays in git
+history before this change.
 
-| result | value |
-| --- | --- |
-| points not locked | 3 of 69, all at 860 MHz: ss 1.62 V -40 C (half rate), ss 1.62 V 125 C and sf 1.62 V -40 C |
-| worst `err_max_deg` over the 66 locked points | 1.77 degrees at fs 1.98 V 125 C, 860 MHz |
-| duty over the locked points | 33.5 to 48.8 percent, under 47 percent at 60 of the 69 points |
-| worst `fit_gap_deg` over the locked points | 1.13 degrees at ff 1.98 V -40 C, 470 MHz |
-| worst `spread_deg` over the locked points | 0.090 degrees at sf 1.62 V -40 C, 665 MHz |
-| power at tt, 1.8 V, 27 C, 860 MHz | 7.894 mW |
+| result | with the output stages | without them |
+| --- | --- | --- |
+| points not locked | 3 of 69: ss 1.62 V -40 C (half rate) and ss 1.62 V 125 C at 860 MHz, sf 1.98 V -40 C at 470 MHz (130 ppm) | 3 of 69, all at 860 MHz: ss 1.62 V -40 C, ss 1.62 V 125 C and sf 1.62 V -40 C |
+| worst `err_max_deg` over the locked points | 22.9 degrees at ff 1.98 V -40 C, 470 MHz | 1.77 degrees at fs 1.98 V 125 C, 860 MHz |
+| duty over all 69 points | 48.9 to 52.1 percent | 25.2 to 48.8 percent |
+| lowest swing | 105.2 percent | 90.8 percent |
+| worst `fit_gap_deg` over the locked points | 0.291 degrees at ff 1.98 V -40 C, 470 MHz | 1.13 degrees there |
+| worst `spread_deg` over the locked points | 0.41 degrees at tt 1.62 V -40 C, 470 MHz | 0.090 degrees |
+| power at tt, 1.8 V, 27 C, 860 MHz | 8.58 mW | 7.89 mW |
 
-The Monte Carlo at tt and 860 MHz (`runs/phase_mc_schematic.csv`, 30
-samples, seeds 1 to 30) gave sigmas of 0.742, 0.376 and 0.862 degrees for
-lo90, lo180 and lo270, with every sample locked and a largest spread of
-0.0031 degrees. At ff, 1.98 V, -40 C and 423 MHz, 0.9 times the lower band
-edge, the cascade locks with 1.89 degrees of error
+The output stages read the rising-edge phase of the corrector outputs. The
+start record splits the duty of its pairs at fast, cold corners and 470 MHz
+(for example 35 and 40 percent at sf 1.98 V -40 C before the stages), so
+the errors there grow from about 1 degree on pulse centres to 9 to 23
+degrees on rising edges, which is the third review's case T1 and the sizing
+study's to remove. The last corrector now drives the stage inputs (about 7 fF by hand) in
+place of a 50 fF switch gate, so its ring runs faster. That locks sf 1.62 V
+-40 C at 860 MHz, but leaves a beat of up to 0.63 degrees per period at 470
+MHz on several corners, and sf 1.98 V -40 C at 470 MHz misses the 100 ppm
+`locked` row by 30 ppm. At
+tt, 1.98 V, -40 C and 470 MHz, the sine-fit case of the first review (B3),
+the fit now agrees within 0.052 degrees (`runs/phase_b3_tt_1v98_m40c_470mhz.csv`),
+where the error row reads 9.0 degrees.
+
+The Monte Carlo at tt and 860 MHz (30 samples, seeds 1 to 30) gave sigmas of
+0.754, 0.218 and 0.741 degrees for lo90, lo180 and lo270 with the stages
+(`runs/phase_mc_schematic.csv`) and 0.742, 0.376 and 0.862 degrees without
+them (`runs/phase_mc_schematic_no_stage.csv`), with every sample locked.
+Without the stages the error is taken on the corrector's pulse centres and
+with them on its rising edges, so the two sets weigh the corrector's own
+mismatch differently, and the stages' own share is given below. At ff,
+1.98 V, -40 C and 423 MHz, 0.9 times the lower band edge, the cascade without
+the stages locks with 1.89 degrees of error
 (`runs/phase_l1_ff_1v98_m40c_423mhz.csv`).
+
+## Output stage
+
+Each phase leaves the generator through its own `tp_out_stage`. Output k
+rises with the rising edge of corrector output k and falls with the rising
+edge of output k+2, so its duty is 50 percent by symmetry and its phase is
+the rising-edge phase of the corrector. That is the pulse-centre phase only
+when both pairs of corrector outputs (0/2 and 1/3) have the same duty.
+
+| port | direction | connects to |
+| --- | --- | --- |
+| `phase` | in | corrector output k |
+| `next` | in | corrector output k+1 |
+| `pulse` | out | the `reset` of the stage two phases on |
+| `reset` | in | the `pulse` of the stage two phases on |
+| `out` | out | the LO pin, one mixer switch gate |
+| `VDD`, `VSS` | supply | |
+
+The stage works on pulses. Its NAND is low from the rising edge of its own
+phase until the next phase rises, and while it is low it pulls the output up
+through the driver PMOS. The stage two phases on inverts the same pulse and
+pulls its own output down with it, so every output is set by its own pulse
+and reset by the opposite one, and the two never overlap. A weak keeper (a
+sense inverter and a hold inverter at L = 1 um) holds the output between
+pulses. The window of the pulse comes from the next phase through a small
+inverter rather than from a delayed copy of the phase, so it needs no delay
+line, lasts a quarter period (or the phase's own high time if that is
+shorter) at every corner and works for corrector
+duties up to 75 percent. Edge detectors built from a delayed copy lost their
+pulse on a 200 ps input ramp at ss and sf, 1.62 V, -40 C in our first trials
+(not recorded), because the delayed copy fell before the slow input crossed
+the NAND's threshold.
+
+| part | devices | W (um), L 0.15 um unless given |
+| --- | --- | --- |
+| window | inverter on `next` | N 0.42, P 0.42 |
+| pulse | NAND of `phase` and the window, the phase device next to the output | N 3.0 in series, P 1.0 |
+| reset | inverter on `reset` | N 1.0, P 2.0 |
+| drive | pull-up on the pulse, pull-down on the reset | P 3.5, N 3.0 |
+| keeper | sense and hold inverters | N 0.42, P 0.42, hold at L 1.0 |
+
+The set path has two inverting stages (the NAND and the driver PMOS) and the
+reset path three (the NAND, the reset inverter and the driver NMOS), so the
+reset would come late. The driver PMOS is made a little stronger than the
+NMOS to make up for that, which puts the duty within 1.4 points of 50
+percent at every corner of the stage's bench. The pulse NMOS are wide
+because the slow corrector edges turn their threshold mismatch into timing.
+
+### Output-stage bench
+
+`benches/out_stage.sp` drives four stages from PWL phases whose pulse centres
+sit in exact quadrature, with 300 ps ramps, which is the slope of the last
+corrector into the stages at tt, 860 MHz (250 ps from 10 to 90 percent), and
+loads them with the mixer quad. Phases 0 and 2 run at `duty` percent and 1
+and 3 at `duty - split`. With `held = 1` every output starts high with its
+keeper, pulse and reset nodes the wrong way. The bench settles for 16
+periods like the phase bench and prints the same figures, plus
+`edge_err_deg`, the rising-edge error of its own PWL phases worked out by
+hand (half the split of a period, so 1.8 degrees for 45/44 and 18 degrees for
+40/30), and `edge_gap_deg`, the largest difference of the three errors from
+it. The rows `out_stage_*` of `signoff/quad_gen.toml` hold these figures at
+tt, ff 1.98 V -40 C, ss 1.62 V 125 C, ss 1.62 V -40 C, fs 1.98 V 125 C and
+sf 1.62 V -40 C, at 470 and 860 MHz, on the extracted stage.
+
+| case (`runs/`) | worst over the six corners and both frequencies |
+| --- | --- |
+| equal pairs at 50, 40 and 30 percent (`out_stage_equal.csv`) | error 0.0012 degrees, duty 49.0 to 51.3 percent, swing 103.4 percent |
+| pairs at 45/44 (`out_stage_split.csv`) | error 1.69 to 1.90 degrees against 1.8 by hand, largest gap 0.109 degrees at ff 1.98 V -40 C, 860 MHz |
+| pairs at 40/30 (`out_stage_split.csv`) | error 17.58 to 17.99 degrees against 18 by hand, largest gap 0.420 degrees at ss 1.62 V -40 C, 860 MHz |
+| every output held high at the start (`out_stage_held.csv`) | the same figures as the plain start to the digits printed |
+| 30 mismatch samples at tt, 860 MHz (`out_stage_mc.csv`) | sigma 0.387, 0.219 and 0.375 degrees for lo90, lo180 and lo270 |
+
+No point misses. At 40/30 the stage gives up to 0.42 degrees less than the
+inputs' 18 degrees, because the shorter odd pulses slow its rise a little at
+the slow corners, so the `out_stage_split_large` row allows 1 degree there
+and `out_stage_split_small` 0.2 degrees at 45/44. The four stages draw
+0.812 mW at tt, 1.8 V, 27 C and 860 MHz with equal pairs at 50 percent,
+counting the switch gates they charge, against a budget of 1 mW, and up to
+1.06 mW at fs 1.98 V 125 C. Their own mismatch stays under the 0.5 degree
+share that the budget gives them. lo180 sits lower because lo0 and lo180
+share their two pulses.
 
 ## Layout
 
