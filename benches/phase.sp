@@ -2,7 +2,9 @@ Phase bench of tp_quad_gen: 50 ohm sine source, mixer-quad load, started from fr
 * The sine starts after nfree input periods, the window is nwindow periods after nsettle more,
 * and one period of tail holds the last falling edges. The input frequency f and the
 * supply vdd come from the run.
-.param npp = 100
+* The output stages' edges take 40 to 130 ps, and at 100 points a period the step noise on
+* their crossings read as up to 0.4 degrees of per-period spread at 470 MHz.
+.param npp = 200
 .param nfree = 3
 .param nsettle = 16
 .param nwindow = 8

@@ -71,12 +71,12 @@ The plan of ``tp_quad_gen`` was reviewed before any design work by reviewers who
      - Over supply and temperature the duty cycle spanned 42.5 to 49.6 percent at tt alone, and widening the PMOS shifted that 7-point range without narrowing it. Including fs and sf the range was 10.6 points (40.1 to 50.7 percent).
      - high
      - An output stage driven by rising edges alone (output k sets it and output k+2 resets it) ties duty to the 0/180 error. Its power and area are part of the budgets.
-     - The schematic sweep ``runs/phase_grid_schematic.csv`` with the output stages, 48.9 to 52.1 percent duty at all 69 points, where the start record alone gave 25.2 to 48.8 percent. The stage's own bench holds 49.0 to 51.3 percent at its six corners with equal pairs at 50, 40 and 30 percent (``runs/out_stage_equal.csv``), and the rows ``duty_low`` and ``duty_high`` now hold the schematic in every ``signoff run``.
+     - The schematic sweep ``runs/phase_grid_schematic.csv`` with the output stages, 49.0 to 52.0 percent duty at all 69 points, where the start record alone gave 25.2 to 48.8 percent. The stage's own bench holds 49.1 to 51.3 percent at its six corners with equal pairs at 50, 40 and 30 percent (``runs/out_stage_equal.csv``), and the rows ``duty_low`` and ``duty_high`` now hold the schematic in every ``signoff run``.
    * - B3
      - Because of the [1, 1, -1, -1] input, nodes 1 and 3 do not have the same waveform shape as nodes 0 and 2, and the pulse-centre phases still differed from the sine fit by 0.34 to 3.1 degrees. One of those gaps, 1.94 degrees, came at tt, 1.98 V, -40 C and 470 MHz, where the error row passes.
      - high
      - Both methods now measure the output stage, which gives all four outputs one sharp rectangular shape. The 0.3 degree limit is unchanged.
-     - ``sinefit.py`` runs after every phase bench run. With the output stages the fit agrees within 0.052 degrees at tt, 1.98 V, -40 C and 470 MHz (``runs/phase_b3_tt_1v98_m40c_470mhz.csv``) and within 0.291 degrees over the 66 locked grid points (``runs/phase_grid_schematic.csv``), where the corrector outputs alone gave up to 1.13 degrees. The two points that do not lock at 860 MHz still fail ``fit_agreement``.
+     - ``sinefit.py`` runs after every phase bench run. With the output stages the fit agrees within 0.198 degrees at tt, 1.98 V, -40 C and 470 MHz (``runs/phase_b3_tt_1v98_m40c_470mhz.csv``), where the corrector outputs alone gave 0.15 degrees and up to 1.13 degrees over the grid. Over the grid (``runs/phase_grid_schematic.csv``) it misses 0.3 degrees at the two points that do not lock at 860 MHz and at one locked point, ff, 1.98 V, -40 C, 470 MHz (0.330 degrees), where the start record's rising edges are 22.5 degrees off. Those go with the sizing study.
    * - B4
      - Loading ``libs.tech/ngspice/sky130.lib.spice`` costs 24 s, where the combined library used by signoff loads in 5.6 s, and results from the two libraries are 3.3 percent apart in power and 0.3 degrees apart in ``err_90``.
      - low
@@ -124,7 +124,7 @@ Third review
      - At ff, 1.98 V, -40 C and 470 MHz the six-stage cascade of the second exploration had corrector outputs of 38.1 percent duty on 0 and 2 and 26.7 percent on 1 and 3. Their pulse centres were in quadrature within 1.0 degree, but their rising edges were 22.9 degrees off, so an output stage timed from rising edges alone would put ``lo90`` and ``lo270`` at +22.9 degrees.
      - high
      - The output stage keeps rising-edge timing, which is exact when both pairs have the same duty, after four pulse-centre stages failed on split pairs in exploration. The sizing study removes the split in the cascade, with the stage in its bench.
-     - The output-stage bench ``benches/out_stage.sp`` with its rows ``out_stage_*`` in every ``signoff run``. With equal pairs the stages read at most 0.0012 degrees at their six corners and both band edges, and with pairs at 45/44 and 40/30 they read 1.69 to 1.90 and 17.58 to 17.99 degrees against 1.8 and 18 degrees worked out from the PWL edges (``runs/out_stage_equal.csv``, ``runs/out_stage_split.csv``). On the start record the grid with the stages shows the case itself, 22.9 degrees at ff, 1.98 V, -40 C and 470 MHz and 16.6 and 9.0 degrees at sf and tt, 1.98 V, -40 C (``runs/phase_grid_schematic.csv``). The pair-duty screen of the sizing study comes in that step (not built yet).
+     - The output-stage bench ``benches/out_stage.sp`` with its rows ``out_stage_*`` in every ``signoff run``. With equal pairs the stages read at most 0.0009 degrees at their six corners and both band edges, and with 1-point and 10-point splits they read 1.758 to 1.802 and 17.54 to 17.97 degrees against 1.8 and 18 degrees worked out from the PWL edges (``runs/out_stage_equal.csv``, ``runs/out_stage_split.csv``). On the start record the grid with the stages shows the case itself, 22.5 degrees at ff, 1.98 V, -40 C and 470 MHz and 16.3 and 8.7 degrees at sf and tt, 1.98 V, -40 C (``runs/phase_grid_schematic.csv``). The pair-duty screen of the sizing study comes in that step (not built yet).
    * - T4
      - The CI budget assumed 16 s a run for six schematic stages, but the exploratory runs took 47 to 56 s for 30 to 40 periods at 200 points a period. With 46 grid runs, 30 samples and 3 stretch runs on two cores and then 46 ``narrow_set_a`` runs on one core, that is 78 minutes at 55 s a run, and still 61 minutes at the shortest window.
      - medium

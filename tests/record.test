@@ -14,8 +14,8 @@ set start {
     set_b {units 1 l 0.30 wn 0.49 wp 0.98}
     set_c {units 3 l 0.40 wn 0.48 wp 0.96}
     out_stage {
-        window {wn 0.42 wp 0.42 l 0.15}
-        pulse  {wn 3.0 wp 1.0 l 0.15}
+        window {wn 1.0 wp 0.42 l 0.15}
+        pulse  {wn 3.0 wp 2.0 l 0.15}
         reset  {wn 1.0 wp 2.0 l 0.15}
         drive  {wn 3.0 wp 3.5 l 0.15}
         sense  {wn 0.42 wp 0.42 l 0.15}

@@ -47,7 +47,7 @@ namespace eval ::tenphasor::bench {
         seed   {value 1}
         sweep  {flag}
         jobs   {value ""}
-        points {value 100}
+        points {value ""}
         record {value ""}
         keep   {path ""}
     }
@@ -170,7 +170,7 @@ proc ::tenphasor::bench::Options {arguments} {
     if {![regexp {^[0-9]{1,9}$} $seed] || $seed == 0} {
         $usage "bench: -seed \"$seed\" is not a positive integer"
     }
-    if {![regexp {^[0-9]{1,4}$} $points] || $points < 20} {
+    if {$points ne "" && (![regexp {^[0-9]{1,4}$} $points] || $points < 20)} {
         $usage "bench: -points \"$points\" is not a whole number of steps a period, at least 20"
     }
     if {$jobs eq ""} {
@@ -183,7 +183,9 @@ proc ::tenphasor::bench::Options {arguments} {
     }
     scan $mc %d mc
     scan $seed %d seed
-    scan $points %d points
+    if {$points ne ""} {
+        scan $points %d points
+    }
     scan $jobs %d jobs
 
     set points_list {}
@@ -208,7 +210,7 @@ proc ::tenphasor::bench::Options {arguments} {
 }
 
 # Deck parameters from "name=value,value name=value", as every combination.
-# The run sets f, vdd and the points a period itself.
+# The run sets f, vdd and the points a period (npp) itself.
 proc ::tenphasor::bench::Parameters {text} {
     set usage ::tenphasor::cli::usage_error
     set lists [dict create]
@@ -277,9 +279,14 @@ proc ::tenphasor::bench::Prepare {base bench run points} {
     if {$seed ne ""} {
         append title ", mismatch sample seed $seed"
     }
+    # Without -points the deck keeps its own step, as under signoff.
+    set parameters [dict create f $frequency]
+    if {$points ne ""} {
+        dict set parameters npp $points
+    }
     ::tenphasor::spice::write_deck $folder $title \
         [::tenphasor::spice::header $corner $seed] [Netlists] [Deck $bench] \
-        [dict merge [dict create f $frequency npp $points] $values]
+        [dict merge $parameters $values]
 
     set root [Quote [pwd]]
     set here [Quote [file normalize $folder]]

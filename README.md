@@ -53,7 +53,7 @@ prints after each run.
 | `tenphasor model [-ab 3.4] [-G 10] [-a A] [-stages 1:6] [-fratio 1.0:4.0:0.05]` | phase error of the linear corrector model against f/fc |
 | `tenphasor size -emit [-out DIR] [-record FILE]` | writes the netlists from the record |
 | `tenphasor layout [-out DIR] [-record FILE]` | draws every cell in Magic into `build/` |
-| `tenphasor bench [-bench phase] [-corner tt,...] [-vdd 1.8] [-temp 27] [-f 860e6,...] [-param "name=v,... ..."] [-mc N] [-seed 1] [-sweep] [-jobs N] [-points 100] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, or the output-stage bench, at one point, a Monte Carlo or a sweep |
+| `tenphasor bench [-bench phase] [-corner tt,...] [-vdd 1.8] [-temp 27] [-f 860e6,...] [-param "name=v,... ..."] [-mc N] [-seed 1] [-sweep] [-jobs N] [-points N] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, or the output-stage bench, at one point, a Monte Carlo or a sweep |
 | `char`, `size` (search), `bench -extracted`, `drc`, `lvs`, `pex`, `sheet` | not built yet |
 
 A bad option, range or record stops with one line and exit status 2 before
@@ -112,7 +112,7 @@ No run solves a DC operating point, because mismatch samples of the cascade
 stall in it. The supply ramps up in 1 ns with `uic`, a 100 ps differential
 pulse kicks the rings while the inputs sit at VDD/2, and the sine starts
 after 3 input periods. After 16 periods of settling the figures are taken
-over a window of 8 periods, with a fixed step of 100 points a period.
+over a window of 8 periods, with a fixed step of 200 points a period.
 
 The control script finds the crossings of each switch gate at VDD/2 with
 `meas`. The phase of an output is the centre of its high pulse, halfway
@@ -153,7 +153,8 @@ sections with `-mc`, and gives sample i the seed `-seed` + i. `-corner`
 takes a process with `-vdd` and `-temp`, or a corner name of the limits
 file, which brings its own supply, temperature and res/cap corner, or a
 comma-separated list of either. `-param "duty=50,40 split=0,10"` sets deck
-parameters and runs every combination of them.
+parameters and runs every combination of them. `-points` sets the step in
+points a period, and without it each deck keeps its own, as under signoff.
 `-sweep` runs every locked corner at the locked frequencies (or at those of
 `-f 470e6,665e6`) in a pool of `-jobs` one-thread runs, prints a line as each
 point ends, then lists the points that do not lock (period error over the
@@ -170,14 +171,29 @@ of the command on the schematic).
 
 ### Points a period
 
-We compared 200 points a period against 100 at tt, ff 1.98 V -40 C and ss
-1.62 V 125 C, each at 470, 665 and 860 MHz (`runs/phase_points_200_*.csv`
-against `runs/phase_grid_schematic.csv`). At the eight locked points no
-phase figure moved by more than 0.016 degrees (`err_90_deg` at ff 1.98 V
--40 C, 470 MHz) and power by no more than 0.01 percent. At ss 1.62 V 125 C
-and 860 MHz the cascade does not lock at either step (333,333 ppm both
-times), and its phase figures, which describe no periodic waveform, moved by
-up to 3.3 degrees. The bench therefore keeps 100 points a period.
+Without the output stages the correctors drove the switch gates with edges
+of about 350 ps, and 200 points a period moved no phase figure of a locked
+point by more than 0.016 degrees against 100 (`runs/phase_points_200_*.csv`
+against the first `runs/phase_grid_schematic.csv`, in git history). The
+stages' edges take 40 to 130 ps, so we compared 100, 200 and 400 points a
+period again at tt, ff 1.98 V -40 C, fs 1.98 V 125 C, tt 1.98 V -40 C, ss
+1.62 V 125 C and sf 1.62 V -40 C, each at 470 and 860 MHz
+(`runs/phase_points_stage_*.csv`). Against 400 points, over the 11 points
+that lock:
+
+| figure | largest change at 100 points | at 200 points |
+| --- | --- | --- |
+| `err_90_deg`, `err_270_deg` | 0.105 degrees (fs 1.98 V 125 C, 860 MHz) | 0.061 degrees (ff 1.98 V -40 C, 470 MHz) |
+| duty | 0.079 points (tt 1.98 V -40 C, 860 MHz) | 0.023 points (ff 1.98 V -40 C, 860 MHz) |
+| `fit_gap_deg` | 0.044 degrees (tt 1.98 V -40 C, 470 MHz) | 0.078 degrees (ff 1.98 V -40 C, 470 MHz) |
+| `spread_deg` | 0.412 degrees (tt 1.98 V -40 C, 470 MHz) | 0.002 degrees (tt 1.98 V -40 C, 860 MHz) |
+| `settle_deg` | 0.069 degrees (fs 1.98 V 125 C, 470 MHz) | 0.001 degrees (tt 1.98 V -40 C, 860 MHz) |
+
+At 100 points the step falls on each crossing a little differently from
+period to period, and that noise alone read as up to 0.4 degrees of
+per-period spread at 470 MHz, twice the 0.2 degree limit of `locked_spread`,
+where 400 points read 0.001. The phase bench therefore steps at 200 points a
+period.
 
 ### Start record on the schematic
 
@@ -189,30 +205,33 @@ history before this change.
 
 | result | with the output stages | without them |
 | --- | --- | --- |
-| points not locked | 3 of 69: ss 1.62 V -40 C (half rate) and ss 1.62 V 125 C at 860 MHz, sf 1.98 V -40 C at 470 MHz (130 ppm) | 3 of 69, all at 860 MHz: ss 1.62 V -40 C, ss 1.62 V 125 C and sf 1.62 V -40 C |
-| worst `err_max_deg` over the locked points | 22.9 degrees at ff 1.98 V -40 C, 470 MHz | 1.77 degrees at fs 1.98 V 125 C, 860 MHz |
-| duty over all 69 points | 48.9 to 52.1 percent | 25.2 to 48.8 percent |
-| lowest swing | 105.2 percent | 90.8 percent |
-| worst `fit_gap_deg` over the locked points | 0.291 degrees at ff 1.98 V -40 C, 470 MHz | 1.13 degrees there |
-| worst `spread_deg` over the locked points | 0.41 degrees at tt 1.62 V -40 C, 470 MHz | 0.090 degrees |
-| power at tt, 1.8 V, 27 C, 860 MHz | 8.58 mW | 7.89 mW |
+| points not locked | 2 of 69, at 860 MHz: ss 1.62 V -40 C (half rate) and ss 1.62 V 125 C | 3 of 69, all at 860 MHz: ss 1.62 V -40 C, ss 1.62 V 125 C and sf 1.62 V -40 C |
+| worst `err_max_deg` over the locked points | 22.5 degrees at ff 1.98 V -40 C, 470 MHz | 1.77 degrees at fs 1.98 V 125 C, 860 MHz |
+| duty over all 69 points | 49.0 to 52.0 percent | 25.2 to 48.8 percent |
+| lowest swing | 105.7 percent | 90.8 percent |
+| worst `fit_gap_deg` over the locked points | 0.330 degrees at ff 1.98 V -40 C, 470 MHz | 1.13 degrees there |
+| worst `spread_deg` over the locked points | 0.238 degrees at sf 1.62 V -40 C, 665 MHz | 0.090 degrees |
+| power at tt, 1.8 V, 27 C, 860 MHz | 8.63 mW | 7.89 mW |
 
-The output stages read the rising-edge phase of the corrector outputs. The
-start record splits the duty of its pairs at fast, cold corners and 470 MHz
-(for example 35 and 40 percent at sf 1.98 V -40 C before the stages), so
-the errors there grow from about 1 degree on pulse centres to 9 to 23
-degrees on rising edges, which is the third review's case T1 and the sizing
-study's to remove. The last corrector now drives the stage inputs (about 7 fF by hand) in
-place of a 50 fF switch gate, so its ring runs faster. That locks sf 1.62 V
--40 C at 860 MHz, but leaves a beat of up to 0.63 degrees per period at 470
-MHz on several corners, and sf 1.98 V -40 C at 470 MHz misses the 100 ppm
-`locked` row by 30 ppm. At
-tt, 1.98 V, -40 C and 470 MHz, the sine-fit case of the first review (B3),
-the fit now agrees within 0.052 degrees (`runs/phase_b3_tt_1v98_m40c_470mhz.csv`),
-where the error row reads 9.0 degrees.
+The runs without the stages stepped at 100 points a period and those with
+them at 200. The output stages read the rising-edge phase of the corrector
+outputs. The start record splits the duty of its pairs at fast, cold
+corners and 470 MHz (for example 35 and 40 percent at sf 1.98 V -40 C
+before the stages), so the errors there grow from about 1 degree on pulse
+centres to 9 to 22 degrees on rising edges, which is the third review's case
+T1 and the sizing study's to remove. The last corrector now drives the stage
+inputs (about 8 fF by hand) in place of a 50 fF switch gate, so its ring
+runs faster. That locks sf 1.62 V -40 C at 860 MHz, but at 665 MHz the same
+corner now holds its period only to 57 ppm with a per-period spread of 0.24
+degrees. The fit misses its 0.3 degree row at one locked point, ff 1.98 V
+-40 C at 470 MHz (0.330 degrees), where the rising edges are 22.5 degrees
+off. At tt, 1.98 V, -40 C and 470 MHz, the sine-fit case of the first review
+(B3), the fit agrees within 0.198 degrees
+(`runs/phase_b3_tt_1v98_m40c_470mhz.csv`), where the error row reads 8.7
+degrees.
 
 The Monte Carlo at tt and 860 MHz (30 samples, seeds 1 to 30) gave sigmas of
-0.754, 0.218 and 0.741 degrees for lo90, lo180 and lo270 with the stages
+0.709, 0.229 and 0.697 degrees for lo90, lo180 and lo270 with the stages
 (`runs/phase_mc_schematic.csv`) and 0.742, 0.376 and 0.862 degrees without
 them (`runs/phase_mc_schematic_no_stage.csv`), with every sample locked.
 Without the stages the error is taken on the corrector's pulse centres and
@@ -256,8 +275,8 @@ the NAND's threshold.
 
 | part | devices | W (um), L 0.15 um unless given |
 | --- | --- | --- |
-| window | inverter on `next` | N 0.42, P 0.42 |
-| pulse | NAND of `phase` and the window, the phase device next to the output | N 3.0 in series, P 1.0 |
+| window | inverter on `next` | N 1.0, P 0.42 |
+| pulse | NAND of `phase` and the window, the phase device next to the output | N 3.0 in series, P 2.0 |
 | reset | inverter on `reset` | N 1.0, P 2.0 |
 | drive | pull-up on the pulse, pull-down on the reset | P 3.5, N 3.0 |
 | keeper | sense and hold inverters | N 0.42, P 0.42, hold at L 1.0 |
@@ -268,6 +287,14 @@ reset would come late. The driver PMOS is made a little stronger than the
 NMOS to make up for that, which puts the duty within 1.4 points of 50
 percent at every corner of the stage's bench. The pulse NMOS are wide
 because the slow corrector edges turn their threshold mismatch into timing.
+The window NMOS and the NAND PMOS end the pulse, and they must do it before
+the opposite pulse starts a quarter period later. With minimum devices
+there, the extracted stage at ss, 1.62 V, -40 C and 860 MHz ended its pulse
+342 ps after the next phase rose, 52 ps into the opposite pulse, so the
+driver fought itself and a 1 point split read 0.57 degrees off (signoff's
+extracted run, probed by hand). At the sizes above the pulse ends 218 ps
+after the next phase, 72 ps before the opposite pulse, and the same case
+reads within 0.11 degrees (`signoff sim` on the extracted stage).
 
 ### Output-stage bench
 
@@ -277,7 +304,8 @@ corrector into the stages at tt, 860 MHz (250 ps from 10 to 90 percent), and
 loads them with the mixer quad. Phases 0 and 2 run at `duty` percent and 1
 and 3 at `duty - split`. With `held = 1` every output starts high with its
 keeper, pulse and reset nodes the wrong way. The bench settles for 16
-periods like the phase bench and prints the same figures, plus
+periods like the phase bench, steps at 400 points a period and prints the
+same figures, plus
 `edge_err_deg`, the rising-edge error of its own PWL phases worked out by
 hand (half the split of a period, so 1.8 degrees for 45/44 and 18 degrees for
 40/30), and `edge_gap_deg`, the largest difference of the three errors from
@@ -287,21 +315,31 @@ sf 1.62 V -40 C, at 470 and 860 MHz, on the extracted stage.
 
 | case (`runs/`) | worst over the six corners and both frequencies |
 | --- | --- |
-| equal pairs at 50, 40 and 30 percent (`out_stage_equal.csv`) | error 0.0012 degrees, duty 49.0 to 51.3 percent, swing 103.4 percent |
-| pairs at 45/44 (`out_stage_split.csv`) | error 1.69 to 1.90 degrees against 1.8 by hand, largest gap 0.109 degrees at ff 1.98 V -40 C, 860 MHz |
-| pairs at 40/30 (`out_stage_split.csv`) | error 17.58 to 17.99 degrees against 18 by hand, largest gap 0.420 degrees at ss 1.62 V -40 C, 860 MHz |
+| equal pairs at 50, 40 and 30 percent (`out_stage_equal.csv`) | error 0.0009 degrees, duty 49.1 to 51.3 percent, swing 104.7 percent |
+| pairs at 45/44 and 40/39 (`out_stage_split.csv`) | error 1.758 to 1.802 degrees against 1.8 by hand, largest gap 0.042 degrees at sf 1.62 V -40 C, 860 MHz |
+| pairs at 45/35 and 40/30 (`out_stage_split.csv`) | error 17.54 to 17.97 degrees against 18 by hand, largest gap 0.46 degrees at ss 1.62 V -40 C, 860 MHz |
 | every output held high at the start (`out_stage_held.csv`) | the same figures as the plain start to the digits printed |
-| 30 mismatch samples at tt, 860 MHz (`out_stage_mc.csv`) | sigma 0.387, 0.219 and 0.375 degrees for lo90, lo180 and lo270 |
+| 30 mismatch samples at tt, 860 MHz (`out_stage_mc.csv`) | sigma 0.354, 0.201 and 0.339 degrees for lo90, lo180 and lo270 |
 
-No point misses. At 40/30 the stage gives up to 0.42 degrees less than the
-inputs' 18 degrees, because the shorter odd pulses slow its rise a little at
-the slow corners, so the `out_stage_split_large` row allows 1 degree there
-and `out_stage_split_small` 0.2 degrees at 45/44. The four stages draw
-0.812 mW at tt, 1.8 V, 27 C and 860 MHz with equal pairs at 50 percent,
+No point misses. With a 10-point split the shorter odd pulses slow the
+stage's rise a little at 1.62 V, -40 C and 860 MHz, so it reads up to 0.46
+degrees less than the inputs' 18 degrees on the schematic and 0.91 on the
+extracted stage. The `out_stage_split_large` row (40/30) therefore allows 1
+degree and `out_stage_split_small` (45/44) 0.2 degrees. The four stages draw
+0.850 mW at tt, 1.8 V, 27 C and 860 MHz with equal pairs at 50 percent,
 counting the switch gates they charge, against a budget of 1 mW, and up to
-1.06 mW at fs 1.98 V 125 C. Their own mismatch stays under the 0.5 degree
+1.13 mW at fs 1.98 V 125 C. Their own mismatch stays under the 0.5 degree
 share that the budget gives them. lo180 sits lower because lo0 and lo180
 share their two pulses.
+
+The stage's output falls in about 40 ps, so the bench steps at 400 points
+a period, twice as fine as the phase bench. At 100 points the steps
+fall differently on the edges of the odd and even phases once the pairs are
+split, and the 45/44 case read 0.10 degrees off on the schematic at ff 1.98
+V -40 C, 470 MHz (the first `runs/out_stage_split.csv` in git history, with
+the earlier window and pulse sizes), where 400 points read 0.002 degrees.
+With equal pairs every edge falls on the same place in its step, so the
+errors cancel at either step.
 
 ## Layout
 
