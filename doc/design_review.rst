@@ -128,6 +128,6 @@ Third review
    * - T4
      - The CI budget assumed 16 s a run for six schematic stages, but the exploratory runs took 47 to 56 s for 30 to 40 periods at 200 points a period. With 46 grid runs, 30 samples and 3 stretch runs on two cores and then 46 ``narrow_set_a`` runs on one core, that is 78 minutes at 55 s a run, and still 61 minutes at the shortest window.
      - medium
-     - The phase bench runs 28 input periods (3 free-running, 16 settling, 8 measured and 1 for the last falling edges) at 100 points a period, once 200 points were shown to move no figure of a locked point by more than 0.05 degrees. The run time of one run and of the whole signoff run are measured.
-     - One run of the start record at tt, 1.8 V, 27 C and 860 MHz takes 13.0 s on one thread on the schematic (median of 5). The whole ``signoff run`` took 191 s on this 8-core machine, against the budget of 15 minutes on 8 cores and 50 on 2, with 99 phase bench runs and no fault that simulates yet. The comparison of 100 and 200 points is in the README ("Points a period"). Runs on the extracted generator come with its layout.
+     - The phase bench runs 28 input periods (3 free-running, 16 settling, 8 measured and 1 for the last falling edges). It stepped at 100 points a period while the correctors drove the gates, and steps at 200 since the output stages came, whose sharper edges left up to 0.4 degrees of step noise in the per-period spread at 100. The run time of one run and of the whole signoff run are measured.
+     - Without the output stages one run at tt, 1.8 V, 27 C and 860 MHz took 13.0 s on one thread on the schematic (median of 5). With them it takes 46.9 s at 200 points a period (median of 5, whole ngspice process), more than twice the 20 s budget, and the output-stage bench takes 4.0 s. The spec group of the whole ``signoff run`` took 544 s on this 8-core machine in CI (598 s for all of CI), against the budget of 15 minutes on 8 cores and 50 on 2, with 99 phase bench runs, 96 output-stage runs and no fault that simulates yet. The comparisons of 100, 200 and 400 points are in the README ("Points a period"). The run time goes with the sizing study (fewer stages) and with the extracted generator, whose layout is not built yet.
 

@@ -162,12 +162,14 @@ point ends, then lists the points that do not lock (period error over the
 writes `runs/NAME.csv`, headed by the command line and the date, and `-keep`
 copies the four gate voltages of a single run to `DIR/waves.txt`.
 
-At tt, 1.8 V, 27 C and 860 MHz `tenphasor bench` and `signoff sim
-signoff/quad_gen.toml phase --corner tt --schematic --at f=860e6` print the
-same figures to the last digit signoff shows (`err_90_deg` -0.13338 degrees,
-`power_mw` 7.8941 mW, and Monte Carlo sigmas of 0.7419, 0.3760 and 0.8616
-degrees). One run there takes 13.0 s on one thread (median of 5 whole runs
-of the command on the schematic).
+At tt, 1.8 V, 27 C and 860 MHz `tenphasor bench` and the schematic items of
+a whole `signoff run` print the same figures to the last digit signoff shows
+(`err_max_deg` 0.12138 degrees, `power_mw` 8.6326 mW, and Monte Carlo
+sigmas of 0.7085, 0.2293 and 0.6967 degrees, `runs/phase_grid_schematic.csv`
+and `runs/phase_mc_schematic.csv` against the CI run's `spec/values.csv`).
+One run there takes 46.9 s on one thread (median of 5 whole ngspice runs on
+the schematic, with the output stages, at 200 points a period), against
+13.0 s before the stages at 100 points.
 
 ### Points a period
 
