@@ -3,7 +3,7 @@ Output-stage bench of four tp_out_stage: PWL corrector phases in exact quadratur
 * centred on its quarter of the period. The phases rise after nfree periods, and the window is
 * nwindow periods after nsettle more. held = 1 starts every output high with its keeper, pulse
 * and reset nodes the wrong way. The frequency f and the supply vdd come from the run.
-* The stage's output falls in about 40 ps, so the step is a quarter of the phase bench's. At
+* The stage's output falls in about 40 ps, so the step is half the phase bench's. At
 * 100 points a period the step lands differently on the edges of split pairs and misreads them.
 .param npp = 400
 .param nfree = 1

@@ -222,7 +222,7 @@ corners and 470 MHz (for example 35 and 40 percent at sf 1.98 V -40 C
 before the stages), so the errors there grow from about 1 degree on pulse
 centres to 9 to 22 degrees on rising edges, which is the third review's case
 T1 and the sizing study's to remove. The last corrector now drives the stage
-inputs (about 8 fF by hand) in place of a 50 fF switch gate, so its ring
+inputs (about 8 fF from their gate areas) in place of a 50 fF switch gate, so its ring
 runs faster. That locks sf 1.62 V -40 C at 860 MHz, but at 665 MHz the same
 corner now holds its period only to 57 ppm with a per-period spread of 0.24
 degrees. The fit misses its 0.3 degree row at one locked point, ff 1.98 V
@@ -294,7 +294,7 @@ the opposite pulse starts a quarter period later. With minimum devices
 there, the extracted stage at ss, 1.62 V, -40 C and 860 MHz ended its pulse
 342 ps after the next phase rose, 52 ps into the opposite pulse, so the
 driver fought itself and a 1 point split read 0.57 degrees off (signoff's
-extracted run, probed by hand). At the sizes above the pulse ends 218 ps
+extracted run, rerun with probes on the stage's nodes). At the sizes above the pulse ends 218 ps
 after the next phase, 72 ps before the opposite pulse, and the same case
 reads within 0.11 degrees (`signoff sim` on the extracted stage).
 
@@ -318,8 +318,8 @@ sf 1.62 V -40 C, at 470 and 860 MHz, on the extracted stage.
 | case (`runs/`) | worst over the six corners and both frequencies |
 | --- | --- |
 | equal pairs at 50, 40 and 30 percent (`out_stage_equal.csv`) | error 0.0009 degrees, duty 49.1 to 51.3 percent, swing 104.7 percent |
-| pairs at 45/44 and 40/39 (`out_stage_split.csv`) | error 1.758 to 1.802 degrees against 1.8 by hand, largest gap 0.042 degrees at sf 1.62 V -40 C, 860 MHz |
-| pairs at 45/35 and 40/30 (`out_stage_split.csv`) | error 17.54 to 17.97 degrees against 18 by hand, largest gap 0.46 degrees at ss 1.62 V -40 C, 860 MHz |
+| pairs at 45/44 and 40/39 (`out_stage_split.csv`) | error 1.758 to 1.802 degrees against 1.8 from the PWL edges, largest gap 0.042 degrees at sf 1.62 V -40 C, 860 MHz |
+| pairs at 45/35 and 40/30 (`out_stage_split.csv`) | error 17.54 to 17.97 degrees against 18 from the PWL edges, largest gap 0.46 degrees at ss 1.62 V -40 C, 860 MHz |
 | every output held high at the start (`out_stage_held.csv`) | the same figures as the plain start to the digits printed |
 | 30 mismatch samples at tt, 860 MHz (`out_stage_mc.csv`) | sigma 0.354, 0.201 and 0.339 degrees for lo90, lo180 and lo270 |
 
