@@ -269,8 +269,7 @@ sense inverter and a hold inverter at L = 1 um) holds the output between
 pulses. The window of the pulse comes from the next phase through a small
 inverter rather than from a delayed copy of the phase, so it needs no delay
 line, lasts a quarter period (or the phase's own high time if that is
-shorter) at every corner and works for corrector
-duties up to 75 percent. Edge detectors built from a delayed copy lost their
+shorter) at every corner and works for corrector duties up to 75 percent. Edge detectors built from a delayed copy lost their
 pulse on a 200 ps input ramp at ss and sf, 1.62 V, -40 C in our first trials
 (not recorded), because the delayed copy fell before the slow input crossed
 the NAND's threshold.
@@ -294,9 +293,10 @@ the opposite pulse starts a quarter period later. With minimum devices
 there, the extracted stage at ss, 1.62 V, -40 C and 860 MHz ended its pulse
 342 ps after the next phase rose, 52 ps into the opposite pulse, so the
 driver fought itself and a 1 point split read 0.57 degrees off (signoff's
-extracted run, rerun with probes on the stage's nodes). At the sizes above the pulse ends 218 ps
-after the next phase, 72 ps before the opposite pulse, and the same case
-reads within 0.11 degrees (`signoff sim` on the extracted stage).
+extracted run, rerun with probes on the stage's nodes). At the sizes above
+the pulse ends 218 ps after the next phase, 72 ps before the opposite pulse,
+and the same case reads within 0.11 degrees (`signoff sim` on the extracted
+stage).
 
 ### Output-stage bench
 
@@ -307,11 +307,11 @@ loads them with the mixer quad. Phases 0 and 2 run at `duty` percent and 1
 and 3 at `duty - split`. With `held = 1` every output starts high with its
 keeper, pulse and reset nodes the wrong way. The bench settles for 16
 periods like the phase bench, steps at 400 points a period and prints the
-same figures, plus
-`edge_err_deg`, the rising-edge error of its own PWL phases worked out by
-hand (half the split of a period, so 1.8 degrees for 45/44 and 18 degrees for
-40/30), and `edge_gap_deg`, the largest difference of the three errors from
-it. The rows `out_stage_*` of `signoff/quad_gen.toml` hold these figures at
+same figures, plus `edge_err_deg` and `edge_gap_deg`. The first is the
+rising-edge error of its own PWL phases, worked out from the deck's
+parameters as half the split of a period (1.8 degrees for 45/44 and 18
+degrees for 40/30), and the second is the largest difference of the three
+errors from it. The rows `out_stage_*` of `signoff/quad_gen.toml` hold these figures at
 tt, ff 1.98 V -40 C, ss 1.62 V 125 C, ss 1.62 V -40 C, fs 1.98 V 125 C and
 sf 1.62 V -40 C, at 470 and 860 MHz, on the extracted stage.
 
@@ -335,8 +335,8 @@ share that the budget gives them. lo180 sits lower because lo0 and lo180
 share their two pulses.
 
 The stage's output falls in about 40 ps, so the bench steps at 400 points
-a period, twice as fine as the phase bench. At 100 points the steps
-fall differently on the edges of the odd and even phases once the pairs are
+a period, twice as fine as the phase bench. At 100 points the steps fall
+differently on the edges of the odd and even phases once the pairs are
 split, and the 45/44 case read 0.10 degrees off on the schematic at ff 1.98
 V -40 C, 470 MHz (the first `runs/out_stage_split.csv` in git history, with
 the earlier window and pulse sizes), where 400 points read 0.002 degrees.
