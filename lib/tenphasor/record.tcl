@@ -15,8 +15,9 @@ namespace eval ::tenphasor::record {
     variable units_range {1 8}
     variable stages_range {1 20}
 
-    # Output stage parts, each one inverter-sized pair of devices. The
-    # layout draws every device as one finger, so widths stop at 8 um.
+    # Output stage parts, each with one NMOS and one PMOS size that all its
+    # devices share. The layout draws every device as one finger, so widths
+    # stop at 8 um.
     variable stage_parts {window pulse reset drive sense hold}
     variable stage_width_max 8.0
 }
