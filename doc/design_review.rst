@@ -36,12 +36,12 @@ The plan of ``tp_quad_gen`` was reviewed before any design work by reviewers who
      - ``char`` read its node load from the sizing record, but ``size`` writes that record from ``char`` results, so without a record ``char`` could do nothing but exit 2. Given a committed record at L = 0.3 um, ``char -type L -w 1.0 -l 0.15`` would load its node with about 43 fF rather than about 21 fF and be off in fc by a factor of 2.
      - medium
      - ``char`` works out the node load from the options it is given and does not open the record.
-     - Two tcltests of ``char``, one with no record and one that expects the same fc whether or not a record exists, in the char step (not built yet).
+     - ``char-4.3`` in ``tests/char.test`` runs ``char -type L -w 1.0 -l 0.15`` in the project, in a folder with no record and in one whose record puts every set at L = 1.0 um, and expects the same output from all three. ``char-1.9`` expects ``char -sweep``, which does read the record, to stop with exit 2 when there is none.
    * - L1
      - The model puts each corrector's quadrature pole at s = 2 pi fc ((aG - 1) + jG(a - b)), which crosses into the right half-plane for aG above 1. Even so, at six stages and f/fc = 1.4 the phasor error drops from 1.05 to 0.01 degrees when aG is raised from 0.8 to 1.3, favouring the stronger ring that lost lock at 470 MHz, and real inverters have G of 43 to 70 at the trip point (one corrector with inputs at VDD/2 oscillates at 609 MHz at ss, 1.62 V, 125 C and at 972 MHz at ff, 1.98 V, -40 C).
      - high
      - ``model`` reports the pole and flags unstable results, and ``char -corrector`` gives the free-running frequency. ``size`` rejects any candidate that does not lock at 0.9 x 470 MHz and 1.1 x 860 MHz at each grid point before ranking.
-     - ``model-5.1`` in ``tests/model.test``, in which ``model -a 0.12 -G 10`` reports the unstable pole 0.2 +/- j0.847059 and marks its table as forced solutions. Recomputed with ``model -stages 6 -fratio 1.4``, the error is 0.54 degrees at aG = 0.8 and -0.02 degrees at aG = 1.3 (the review read 1.05 and 0.01), so the model still rewards the unstable ring. The start record locks at 423 MHz at ff, 1.98 V, -40 C with 1.89 degrees of error (``runs/phase_l1_ff_1v98_m40c_423mhz.csv``). The lock screen of ``size`` comes in the sizing study step (not built yet).
+     - ``model-5.1`` in ``tests/model.test``, in which ``model -a 0.12 -G 10`` reports the unstable pole 0.2 +/- j0.847059 and marks its table as forced solutions. Recomputed with ``model -stages 6 -fratio 1.4``, the error is 0.54 degrees at aG = 0.8 and -0.02 degrees at aG = 1.3 (the review read 1.05 and 0.01), so the model still rewards the unstable ring. The start record locks at 423 MHz at ff, 1.98 V, -40 C with 1.89 degrees of error (``runs/phase_l1_ff_1v98_m40c_423mhz.csv``). ``tenphasor char -sweep -record char_grid`` (``runs/char_grid.csv``) gives the start record's corrector a free-running frequency of 311 MHz at sf, 1.62 V, -40 C to 961 MHz at ff, 1.98 V, -40 C, so the band asks for lock from 0.49 to 2.77 times it, and its set-A and set-B inverters G of 29.5 to 57.1 at their trip points. The lock screen of ``size`` comes in the sizing study step (not built yet).
    * - L2
      - Narrowing a 1.43 um set-A NMOS to a quarter gives 0.3575 um, which no nfet_01v8 model bin accepts. Each faulted run aborted with "could not find a valid modelname", and signoff treats such a crash as a fault not caught.
      - high

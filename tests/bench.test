@@ -256,7 +256,7 @@ test bench-6.6 {a mismatch header takes the kit's _mm section and the seed} -bod
 } -result {1 1 1 0}
 
 test bench-7.1 {a path with a space and a quote reaches bash whole} -body {
-    exec bash -c "printf %s [::tenphasor::bench::Quote {run folder/it's}]"
+    exec bash -c "printf %s [::tenphasor::spice::quote {run folder/it's}]"
 } -result {run folder/it's}
 
 # One whole run of the schematic generator

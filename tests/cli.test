@@ -64,16 +64,16 @@ test cli-3.1 {size without -emit is not built yet} -body {
 } -result {2 1 1 {}}
 
 test cli-3.2 {every other unbuilt command says so and exits 2} -body {
-    lmap command {char drc lvs pex sheet} {
+    lmap command {drc lvs pex sheet} {
         refused "$command: not built yet" $command
     }
-} -result [lrepeat 5 {2 1 1 {}}]
+} -result [lrepeat 4 {2 1 1 {}}]
 
 test cli-3.3 {layout without its script exits 2 with one line} -setup {
     set copy [makeDirectory copy]
     file mkdir [file join $copy bin] [file join $copy lib tenphasor]
     file copy [file join $root bin tenphasor] [file join $copy bin]
-    foreach name {pkgIndex bench cli model record size spice topology} {
+    foreach name {pkgIndex bench char cli model record size spice topology} {
         file copy [file join $root lib tenphasor $name.tcl] [file join $copy lib tenphasor]
     }
 } -body {

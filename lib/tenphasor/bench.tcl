@@ -118,35 +118,7 @@ proc ::tenphasor::bench::Options {arguments} {
         }
         set chosen $locked
     } else {
-        set chosen [dict create]
-        set names [split [expr {$corner eq "" ? "tt" : $corner}] ,]
-        foreach item $names {
-            set item [string trim $item]
-            if {$item in $::tenphasor::spice::processes} {
-                # tt, fs and sf are corner names too, with the same 1.8 V and 27 C
-                set supply [expr {$vdd eq "" ? 1.8 : [::tenphasor::cli::number bench vdd $vdd]}]
-                set heat [expr {$temp eq "" ? 27 : [::tenphasor::cli::number bench temp $temp]}]
-                if {$supply <= 0} {
-                    $usage "bench: -vdd \"$vdd\" is not a positive supply"
-                }
-                set name $item
-                if {$vdd ne "" || $temp ne ""} {
-                    set name [format %s_%gv_%gc $item $supply $heat]
-                }
-                dict set chosen $name [dict create name $name process $item \
-                    vdd $supply temp $heat res typ cap typ]
-            } elseif {[dict exists $locked $item]} {
-                foreach name {vdd temp} {
-                    if {[dict get $options $name] ne ""} {
-                        $usage "bench: corner $item sets its own supply and temperature, so -$name does not apply"
-                    }
-                }
-                dict set chosen $item [dict get $locked $item]
-            } else {
-                $usage "bench: unknown process or corner \"$item\", expected one of\
-                    [join $::tenphasor::spice::processes {, }] or a corner of $limits"
-            }
-        }
+        set chosen [::tenphasor::spice::choose bench $corner $vdd $temp $locked $limits]
     }
 
     # Frequencies
@@ -174,7 +146,7 @@ proc ::tenphasor::bench::Options {arguments} {
         $usage "bench: -points \"$points\" is not a whole number of steps a period, at least 20"
     }
     if {$jobs eq ""} {
-        set jobs [Cores]
+        set jobs [::tenphasor::spice::cores]
     } elseif {![regexp {^[0-9]{1,4}$} $jobs] || $jobs < 1} {
         $usage "bench: -jobs \"$jobs\" is not a positive count"
     }
@@ -240,13 +212,6 @@ proc ::tenphasor::bench::Parameters {text} {
     return $sets
 }
 
-proc ::tenphasor::bench::Cores {} {
-    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
-        return $count
-    }
-    return 1
-}
-
 # Label of one run, also its folder name
 proc ::tenphasor::bench::Label {name frequency seed {values {}}} {
     set label [format %s_%gmhz $name [expr {$frequency / 1e6}]]
@@ -288,15 +253,15 @@ proc ::tenphasor::bench::Prepare {base bench run points} {
         [::tenphasor::spice::header $corner $seed] [Netlists] [Deck $bench] \
         [dict merge $parameters $values]
 
-    set root [Quote [pwd]]
-    set here [Quote [file normalize $folder]]
+    set root [::tenphasor::spice::quote [pwd]]
+    set here [::tenphasor::spice::quote [file normalize $folder]]
     set script [file join $folder job.sh]
     set channel [open $script w]
     puts $channel "cd $here || exit 1"
     puts $channel "ngspice -b run.sp >run.log 2>&1 || exit 3"
     puts $channel "cd $root || exit 1"
     puts $channel "SIGNOFF_DIR=$here OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1\
-        python3 [Quote $post] $here >$here/post.log 2>&1 || exit 4"
+        python3 [::tenphasor::spice::quote $post] $here >$here/post.log 2>&1 || exit 4"
     close $channel
     return [list $folder $script]
 }
@@ -316,11 +281,6 @@ proc ::tenphasor::bench::Figures {bench} {
     return $result
 }
 
-# A word for bash, in single quotes
-proc ::tenphasor::bench::Quote {word} {
-    return "'[string map {' '\\''} $word]'"
-}
-
 # Figures of a finished run, or an error naming the log
 proc ::tenphasor::bench::Read {folder status {figures ""}} {
     if {$figures eq ""} {
@@ -328,15 +288,7 @@ proc ::tenphasor::bench::Read {folder status {figures ""}} {
     }
     set log [file join $folder run.log]
     set postlog [file join $folder post.log]
-    if {![file exists $log]} {
-        return -code error "no log in $folder"
-    }
-    set text [::tenphasor::spice::Slurp $log]
-    set errors [::tenphasor::spice::errors $text]
-    if {$status == 3 || [llength $errors] > 0} {
-        set first [expr {[llength $errors] ? [lindex $errors 0] : "ngspice exited with an error"}]
-        return -code error "$first, see $log"
-    }
+    set found [::tenphasor::spice::read_log $log $status]
     if {$status == 4} {
         set lines [::tenphasor::spice::errors [::tenphasor::spice::Slurp $postlog]]
         set first [expr {[llength $lines] ? [lindex $lines 0] : "the sine fit failed"}]
@@ -345,7 +297,7 @@ proc ::tenphasor::bench::Read {folder status {figures ""}} {
     if {$status != 0} {
         return -code error "the run exited with $status, see $log"
     }
-    set found [dict merge [::tenphasor::spice::figures $text] \
+    set found [dict merge $found \
         [::tenphasor::spice::figures [::tenphasor::spice::Slurp $postlog]]]
     set result [dict create]
     dict for {name sense} $figures {

@@ -1,6 +1,7 @@
 # tenphasor package index
 
 package ifneeded tenphasor::bench    0.1 [list source [file join $dir bench.tcl]]
+package ifneeded tenphasor::char     0.1 [list source [file join $dir char.tcl]]
 package ifneeded tenphasor::cli      0.1 [list source [file join $dir cli.tcl]]
 package ifneeded tenphasor::model    0.1 [list source [file join $dir model.tcl]]
 package ifneeded tenphasor::record   0.1 [list source [file join $dir record.tcl]]
@@ -10,6 +11,7 @@ package ifneeded tenphasor::topology 0.1 [list source [file join $dir topology.t
 
 package ifneeded tenphasor 0.1 {
     package require tenphasor::bench
+    package require tenphasor::char
     package require tenphasor::cli
     package require tenphasor::model
     package require tenphasor::record

@@ -5,7 +5,7 @@ package require tenphasor::cli
 package require tenphasor::record
 
 namespace eval ::tenphasor::size {
-    namespace export main emit
+    namespace export main emit device
 
     # Corrector edges as from-node to-node, node k being net out<k>
     variable edges {
@@ -54,7 +54,7 @@ proc ::tenphasor::size::Write {path lines} {
 }
 
 # One single-finger device line
-proc ::tenphasor::size::Device {name drain gate source type w l} {
+proc ::tenphasor::size::device {name drain gate source type w l} {
     variable diffusion
     set area [Number [expr {$w * $diffusion}]]
     set perimeter [Number [expr {2.0 * ($w + $diffusion)}]]
@@ -67,8 +67,8 @@ proc ::tenphasor::size::Device {name drain gate source type w l} {
 proc ::tenphasor::size::InverterLines {source cell device} {
     set l [dict get $device l]
     lappend lines [Header $source] ".subckt $cell in out VDD VSS" \
-        [Device XMP out in VDD pfet [dict get $device wp] $l] \
-        [Device XMN out in VSS nfet [dict get $device wn] $l] \
+        [device XMP out in VDD pfet [dict get $device wp] $l] \
+        [device XMN out in VSS nfet [dict get $device wn] $l] \
         .ends
 }
 
@@ -103,7 +103,7 @@ proc ::tenphasor::size::OutStageLines {source stage} {
         foreach {name drain gate source_node type part} $devices {
             set size [dict get $stage $part]
             set width [dict get $size [expr {$type eq "pfet" ? "wp" : "wn"}]]
-            lappend lines [Device $name $drain $gate $source_node $type $width [dict get $size l]]
+            lappend lines [device $name $drain $gate $source_node $type $width [dict get $size l]]
         }
     }
     lappend lines .ends

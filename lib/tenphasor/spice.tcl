@@ -4,7 +4,8 @@ package require Tcl 8.6
 package require tenphasor::cli
 
 namespace eval ::tenphasor::spice {
-    namespace export models header folder write_deck figures errors pool corners frequencies bound
+    namespace export models header folder write_deck figures errors read_log pool cores quote
+    namespace export choose corners frequencies bound
 
     variable library sky130A/libs.tech/combined/sky130.lib.spice
     variable processes {tt ss ff fs sf}
@@ -183,6 +184,33 @@ proc ::tenphasor::spice::figures {text} {
     return $found
 }
 
+# Figures of a finished ngspice run from its log, or an error naming the log.
+# Exit status 3 is the job scripts' own for an ngspice failure.
+proc ::tenphasor::spice::read_log {log status} {
+    if {![file exists $log]} {
+        return -code error "no log $log"
+    }
+    set text [Slurp $log]
+    set found [errors $text]
+    if {$status == 3 || [llength $found] > 0} {
+        set first [expr {[llength $found] ? [lindex $found 0] : "ngspice exited with an error"}]
+        return -code error "$first, see $log"
+    }
+    return [figures $text]
+}
+
+proc ::tenphasor::spice::cores {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}
+
+# A word for bash, in single quotes
+proc ::tenphasor::spice::quote {word} {
+    return "'[string map {' '\\''} $word]'"
+}
+
 # Run each job's shell script, at most "jobs" at a time. done is called
 # with the job's key and its exit status as each one ends, in the order
 # they finish.
@@ -272,6 +300,43 @@ proc ::tenphasor::spice::Tables {path kind} {
         lappend tables $current
     }
     return $tables
+}
+
+# Corner dicts by name for a comma list of processes and locked corners.
+# A process runs at vdd and temp, 1.8 V and 27 C unless given, and is named
+# after them when either is given; a locked corner keeps its own.
+proc ::tenphasor::spice::choose {command text vdd temp locked limits} {
+    variable processes
+    set usage ::tenphasor::cli::usage_error
+    set chosen [dict create]
+    foreach item [split [expr {$text eq "" ? "tt" : $text}] ,] {
+        set item [string trim $item]
+        if {$item in $processes} {
+            # tt, fs and sf are corner names too, with the same 1.8 V and 27 C
+            set supply [expr {$vdd eq "" ? 1.8 : [::tenphasor::cli::number $command vdd $vdd]}]
+            set heat [expr {$temp eq "" ? 27 : [::tenphasor::cli::number $command temp $temp]}]
+            if {$supply <= 0} {
+                $usage "$command: -vdd \"$vdd\" is not a positive supply"
+            }
+            set name $item
+            if {$vdd ne "" || $temp ne ""} {
+                set name [format %s_%gv_%gc $item $supply $heat]
+            }
+            dict set chosen $name [dict create name $name process $item \
+                vdd $supply temp $heat res typ cap typ]
+        } elseif {[dict exists $locked $item]} {
+            foreach {name value} [list vdd $vdd temp $temp] {
+                if {$value ne ""} {
+                    $usage "$command: corner $item sets its own supply and temperature, so -$name does not apply"
+                }
+            }
+            dict set chosen $item [dict get $locked $item]
+        } else {
+            $usage "$command: unknown process or corner \"$item\", expected one of\
+                [join $processes {, }] or a corner of $limits"
+        }
+    }
+    return $chosen
 }
 
 # Corner dicts of a limits file, by name, from its [[corner]] tables

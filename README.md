@@ -54,7 +54,10 @@ prints after each run.
 | `tenphasor size -emit [-out DIR] [-record FILE]` | writes the netlists from the record |
 | `tenphasor layout [-out DIR] [-record FILE]` | draws every cell in Magic into `build/` |
 | `tenphasor bench [-bench phase] [-corner tt,...] [-vdd 1.8] [-temp 27] [-f 860e6,...] [-param "name=v,... ..."] [-mc N] [-seed 1] [-sweep] [-jobs N] [-points N] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, or the output-stage bench, at one point, a Monte Carlo or a sweep |
-| `char`, `size` (search), `bench -extracted`, `drc`, `lvs`, `pex`, `sheet` | not built yet |
+| `tenphasor char -type L -w 1.0 [-wp 2.0] -l 0.15 [-cload 21f] [-corner ss] [-vdd 1.62] [-temp 125]` | gain, corner frequency and trip point of one inverter, checked against the hand calculation |
+| `tenphasor char -corrector [-corner tt]` | free-running frequency of one committed corrector |
+| `tenphasor char -sweep [-jobs N] [-record NAME]` | both inverter types of the record and the corrector at every locked corner |
+| `size` (search), `bench -extracted`, `drc`, `lvs`, `pex`, `sheet` | not built yet |
 
 A bad option, range or record stops with one line and exit status 2 before
 anything runs.
@@ -74,7 +77,8 @@ Unless `-a` is given, a = 1/G (equation 16) and b = a/(a/b). The command
 prints the quadrature pole, s/(2 pi fc) = (aG - 1) +/- jG(a - b). At a = 1/G
 it sits on the imaginary axis, and above that the linear corrector is
 unstable, so its phasor results are forced solutions that no circuit settles
-to. A real inverter has G of 43 to 70 at its trip point, so the transistor
+to. A real inverter has G of 29 to 57 at its trip point (see "Inverter
+characterisation"), so the transistor
 corrector is a free-running ring and the model alone never decides a size.
 Where the natural frequency f/fc = G(a - b) of a marginal model falls inside
 `-fratio`, it gets a row of its own, which prints as singular.
@@ -96,6 +100,69 @@ status. With the defaults (`tenphasor model -ab 3.4 -G 10 -stages 1:6
 
 So the published interval recomputes only with a strong ring whose linear
 model has no steady state, and we do not use it as a pass mark.
+
+## Inverter characterisation
+
+`tenphasor char` gives the small-signal figures of the linear model for one
+inverter at one corner. The deck (`spice/char_inverter.sp`) holds one
+self-biased copy, whose input is tied to its output, to find the trip point.
+The inverter under test gets its input held there by a source with an AC
+magnitude of 1, and its output drives a load capacitor. An .op and an .ac
+from 1 kHz to 100 GHz at 100 points a decade give the figures below.
+
+| figure | meaning |
+| --- | --- |
+| `G` | gain magnitude at 1 kHz |
+| `fc_mhz` | frequency where the gain has fallen to G/sqrt(2) |
+| `trip_v` | input voltage at which the output equals the input |
+| `wp_um` | PMOS width, twice the NMOS width unless `-wp` is given |
+| `cload_ff` | load capacitance |
+| `G_hand`, `fc_hand_mhz` | (gm_n + gm_p)/(gds_n + gds_p) and (gds_n + gds_p)/(2 pi C) from the .op values, with C the load plus the inverter's own output capacitance |
+| `G_ratio`, `fc_ratio` | measured over hand-calculated |
+
+A run exits 1 if G differs from its hand calculation by more than 10 percent
+or fc by more than 20 percent, because then the bias point or the load is
+wrong. The load is worked out from the options alone and never from the
+sizing record. Unless `-cload` sets it, it is the gate capacitance of four
+copies of the inverter (the two set-A gates, the set-B gate and the next
+stage's set-C gate that a corrector node drives) and the drain capacitance
+of three (the node's other drivers). Both come from the kit's .op values of
+the self-biased copy: cgg and the three overlap capacitances for a gate, and
+cdd, the gate-drain overlap and the drain junction for a drain. The type
+(`L` for set A, `S` for set B) is printed and does not change the circuit.
+
+`-corrector` runs `spice/char_corrector.sp`: one `tp_quad_corrector` of
+`cells/` with its four inputs at VDD/2, loaded by a second corrector, started
+from out0 and out3 low and out1 and out2 high. The frequency is taken over
+10 periods of out0 after the first 10, with a 10 ps step, and the run is
+long enough for that down to 200 MHz. A ring slower than that, or one that
+stops, fails on its missing crossing. A 5 ps step moved the figure by 0.03
+percent at ff, 1.98 V, -40 C. The test `char-4.4` compares the figure at tt
+with a second run that counts the rising crossings of all four outputs over
+60 ns (`tests/cases/free_run_count.sp`), and the two agreed within 0.4
+percent when it was written.
+
+`-sweep` runs set A as type L, set B as type S and the corrector at all 23
+locked corners. On the start record (`tenphasor char -sweep -record
+char_grid`, `runs/char_grid.csv`) it gave:
+
+| figure | tt | least | greatest |
+| --- | --- | --- | --- |
+| G, type L | 48.5 | 30.0 at ff_1v98_125c | 57.1 at ss_1v98_m40c |
+| fc, type L (MHz) | 19.2 | 1.19 at ss_1v62_m40c | 59.8 at ff_1v98_125c |
+| G, type S | 46.4 | 29.5 at ff_1v98_125c | 54.8 at ss_1v98_m40c |
+| fc, type S (MHz) | 19.8 | 1.34 at ss_1v62_m40c | 59.0 at ff_1v98_125c |
+| free-running corrector (MHz) | 686 | 311 at sf_1v62_m40c | 961 at ff_1v98_m40c |
+
+Measured and hand-calculated G agreed within 0.03 percent at every corner,
+and fc within 2.5 percent, the measured fc being the lower. At ss, 1.62 V,
+-40 C both devices sit below threshold at the trip point (type L: NMOS vgs
+0.66 V against vth 0.73 V, PMOS 0.96 V against 1.02 V, from the kit's .op
+values), so the small-signal fc there is a poor guide to the switching speed
+of a ring.
+The free-running range means that the band asks the first corrector to lock
+from 0.49 to 2.77 times its own frequency. The earlier exploration, with
+other sizes, saw 609 to 972 MHz.
 
 ## Phase bench
 
