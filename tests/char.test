@@ -277,4 +277,29 @@ test char-4.4 {the free-running frequency against a count of crossings in a seco
     file delete -force [file join [temporaryDirectory] counted]
 } -result {0 1 {}}
 
+test char-4.5 {the trip point and the node load against a DC sweep and an AC current in a second run} -body {
+    lassign [run $tool char -type L -w 1.0 -l 0.15] status out err
+    set found [printed $out]
+
+    set folder [::tenphasor::spice::folder [file join [temporaryDirectory] second]]
+    set cell [file join $folder inverter.spice]
+    ::tenphasor::spice::Write $cell [join [list \
+        ".subckt tp_char_inverter in out VDD VSS" \
+        [::tenphasor::size::device XMP out in VDD pfet 2.0 0.15] \
+        [::tenphasor::size::device XMN out in VSS nfet 1.0 0.15] .ends ""] \n]
+    ::tenphasor::spice::write_deck $folder "trip point and node load, second way" \
+        [::tenphasor::spice::header {process tt vdd 1.8 temp 27 res typ cap typ}] \
+        [list $cell] [file join $root tests cases char_second.sp] {}
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b run.sp 2>@1} log
+    cd $here
+    set second [::tenphasor::spice::figures $log]
+    list $status \
+        [expr {abs([dict get $second trip_dc] - [dict get $found trip_v]) < 0.002}] \
+        [expr {abs([dict get $second load_ff] / [dict get $found cload_ff] - 1) < 0.05}] $err
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] second]
+} -result {0 1 1 {}}
+
 cleanupTests

@@ -131,6 +131,14 @@ the self-biased copy: cgg and the three overlap capacitances for a gate, and
 cdd, the gate-drain overlap and the drain junction for a drain. The type
 (`L` for set A, `S` for set B) is printed and does not change the circuit.
 
+The test `char-4.5` checks the trip point and the load a second way, at tt
+with W = 1.0 um and L = 0.15 um: a DC sweep of one inverter in 0.1 mV steps,
+and the AC current at 1 MHz into a node that carries four gates and three
+drains of copies with every other terminal held at the trip point
+(`tests/cases/char_second.sp`). When it was written both ways gave a trip
+point of 0.87218 V, and the load read 18.45 fF against 18.63 fF from the .op
+values.
+
 `-corrector` runs `spice/char_corrector.sp`: one `tp_quad_corrector` of
 `cells/` with its four inputs at VDD/2, loaded by a second corrector, started
 from out0 and out3 low and out1 and out2 high. The frequency is taken over
