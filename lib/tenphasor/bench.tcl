@@ -366,11 +366,7 @@ proc ::tenphasor::bench::Summary {keys heading} {
 }
 
 proc ::tenphasor::bench::Csv {path command results order figures names} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    fconfigure $channel -translation lf
-    puts $channel "# $command"
-    puts $channel "# [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S} -timezone :UTC] UTC"
+    set channel [::tenphasor::spice::run_record $path $command]
     puts $channel [join [list corner process vdd_v temp_c res cap f_hz seed \
         {*}$names {*}[dict keys $figures] status] ,]
     foreach key $order {

@@ -314,7 +314,7 @@ proc ::tenphasor::char::Range {keys figure} {
 
 proc ::tenphasor::char::Summary {good} {
     variable State
-    variable types
+    variable limits
     set groups [dict create]
     foreach key $good {
         set run [lindex [dict get $State(prepared) $key] 1]
@@ -329,8 +329,11 @@ proc ::tenphasor::char::Summary {good} {
             set values [lmap key $keys {dict get $State(results) $key free_run_mhz}]
             set slowest [tcl::mathfunc::min {*}$values]
             set fastest [tcl::mathfunc::max {*}$values]
-            puts [format "  the band 470 to 860 MHz asks for lock from %.3f to %.3f times the free-running frequency" \
-                [expr {470.0 / $fastest}] [expr {860.0 / $slowest}]]
+            set band [::tenphasor::spice::frequencies $limits]
+            set low [expr {[lindex $band 0] / 1e6}]
+            set high [expr {[lindex $band end] / 1e6}]
+            puts [format "  the band %g to %g MHz asks for lock from %.3f to %.3f times the free-running frequency" \
+                $low $high [expr {$low / $fastest}] [expr {$high / $slowest}]]
         } else {
             foreach figure {G fc_mhz trip_v cload_ff G_ratio fc_ratio} {
                 puts "  [Range $keys $figure]"
@@ -342,11 +345,7 @@ proc ::tenphasor::char::Summary {good} {
 proc ::tenphasor::char::Csv {path command order} {
     variable State
     set figures {G fc_mhz trip_v cload_ff G_hand fc_hand_mhz G_ratio fc_ratio free_run_mhz}
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    fconfigure $channel -translation lf
-    puts $channel "# $command"
-    puts $channel "# [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S} -timezone :UTC] UTC"
+    set channel [::tenphasor::spice::run_record $path $command]
     puts $channel [join [list corner process vdd_v temp_c res cap kind type wn_um wp_um l_um \
         {*}$figures status] ,]
     foreach key $order {

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package require tenphasor::cli
 
 namespace eval ::tenphasor::spice {
-    namespace export models header folder write_deck figures errors read_log pool cores quote
+    namespace export models header folder write_deck figures errors read_log pool cores quote run_record
     namespace export choose corners frequencies bound
 
     variable library sky130A/libs.tech/combined/sky130.lib.spice
@@ -300,6 +300,16 @@ proc ::tenphasor::spice::Tables {path kind} {
         lappend tables $current
     }
     return $tables
+}
+
+# A recorded run's CSV file, opened and headed by its command and the time
+proc ::tenphasor::spice::run_record {path command} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    fconfigure $channel -translation lf
+    puts $channel "# $command"
+    puts $channel "# [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S} -timezone :UTC] UTC"
+    return $channel
 }
 
 # Corner dicts by name for a comma list of processes and locked corners.
