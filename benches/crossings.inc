@@ -39,18 +39,36 @@ foreach out lo0 lo90 lo180 lo270
     let count = nmax
   end
   let counts[k] = count
+
+  * Swing is taken between the settled levels, so that overshoot after an
+  * edge does not count: the lowest voltage over the middle half of every
+  * high interval, less the highest over the middle half of every low one.
+  let lowest_high = 10*vsupply
+  let highest_low = -10*vsupply
   let p = 1
   while p le count
     let n = skipped + p
     meas tran edge when v($out)=$&vth rise=$&n
     let rises[k*nmax + p - 1] = edge
+    if p gt 1
+      let t1 = (3*falls[k*nmax + p - 2] + edge)/4
+      let t2 = (falls[k*nmax + p - 2] + 3*edge)/4
+      meas tran level max v($out) from=$&t1 to=$&t2
+      if level gt highest_low
+        let highest_low = level
+      end
+    end
     meas tran edge when v($out)=$&vth fall=1 td=$&edge
     let falls[k*nmax + p - 1] = edge
+    let t1 = (3*rises[k*nmax + p - 1] + edge)/4
+    let t2 = (rises[k*nmax + p - 1] + 3*edge)/4
+    meas tran level min v($out) from=$&t1 to=$&t2
+    if level lt lowest_high
+      let lowest_high = level
+    end
     let p = p + 1
   end
-  meas tran vtop max v($out) from=$&tw0 to=$&tw1
-  meas tran vbottom min v($out) from=$&tw0 to=$&tw1
-  let swings[k] = (vtop - vbottom)/vsupply*100
+  let swings[k] = (lowest_high - highest_low)/vsupply*100
   let k = k + 1
 end
 meas tran supply avg i(vdd) from=$&tw0 to=$&tw1

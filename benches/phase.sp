@@ -4,6 +4,8 @@ Phase bench of tp_quad_gen: 50 ohm sine source, mixer-quad load, started from fr
 * supply vdd come from the run.
 * The output stages' edges take 40 to 130 ps, and at 100 points a period the step noise on
 * their crossings read as up to 0.4 degrees of per-period spread at 470 MHz.
+* With 10 settling periods the start record had not locked yet at sf, 1.62 V, -40 C,
+* 665 and 860 MHz, so the bench keeps 16.
 .param npp = 200
 .param nfree = 3
 .param nsettle = 16
@@ -29,6 +31,10 @@ Rsrcn srcn clkn 50
 
 * mixer quad
 .include $ROOT/benches/mixer_quad.inc
+
+* KLU and saving only what the crossings and the fit read cut the run time.
+.option klu
+.save v(lo0) v(lo90) v(lo180) v(lo270) i(vdd)
 
 * No operating point: every run starts from zero with the supply ramping up.
 .tran {1/f/npp} {(nfree + nsettle + nwindow + 1)/f} 0 {1/f/npp} uic

@@ -23,6 +23,14 @@ class Refused(Exception):
     pass
 
 
+# An output that switches but not at the input frequency (a ring at half
+# rate) has no phase to fit. The run still holds its crossing figures, which
+# put it outside the locked row, so the fit prints none of its own and says
+# why, and the rows that read them count the run as not measured.
+class Unfit(Exception):
+    pass
+
+
 def read_text(path):
     try:
         with open(path, "r", encoding="ascii") as channel:
@@ -152,9 +160,11 @@ def fit(folder):
     cosines, sines = coefficients[1], coefficients[2]
     amplitudes = numpy.hypot(cosines, sines)
     for name, amplitude in zip(OUTPUTS, amplitudes):
-        if not amplitude >= MIN_FUNDAMENTAL * vsupply:
-            raise Refused(f"{waves_path}: {name} has a fundamental of {amplitude:.4g} V, "
-                          f"under {MIN_FUNDAMENTAL:.0%} of the {vsupply:g} V supply")
+        if not math.isfinite(amplitude):
+            raise Refused(f"{waves_path}: the fundamental of {name} came out as {amplitude}")
+        if amplitude < MIN_FUNDAMENTAL * vsupply:
+            raise Unfit(f"{name} has a fundamental of {amplitude:.4g} V, "
+                        f"under {MIN_FUNDAMENTAL:.0%} of the {vsupply:g} V supply")
 
     # A delay of tau puts the fitted phase at w tau, so the phase difference is the lag behind lo0.
     phases = numpy.degrees(numpy.arctan2(sines, cosines))
@@ -185,8 +195,13 @@ def main(arguments):
     else:
         raise Refused("no run folder given and SIGNOFF_DIR is not set")
 
+    try:
+        figures = fit(folder)
+    except Unfit as reason:
+        print(f"sinefit: no fit figures, {reason}")
+        return
+
     # Rounding first keeps a tiny negative value from printing as -0.000000.
-    figures = fit(folder)
     for name, value in figures.items():
         print(f"{name} = {round(float(value), 6) + 0.0:.6f}")
 

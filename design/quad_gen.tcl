@@ -7,8 +7,8 @@ dict create \
     out_stage {
         window {wn 1.0 wp 0.42 l 0.15}
         pulse  {wn 3.0 wp 2.0 l 0.15}
-        reset  {wn 1.0 wp 2.0 l 0.15}
-        drive  {wn 3.0 wp 3.5 l 0.15}
+        reset  {wn 1.0 wp 3.0 l 0.15}
+        drive  {wn 3.0 wp 4.5 l 0.15}
         sense  {wn 0.42 wp 0.42 l 0.15}
         hold   {wn 0.42 wp 0.42 l 1.0}
     }

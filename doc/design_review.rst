@@ -71,12 +71,12 @@ The plan of ``tp_quad_gen`` was reviewed before any design work by reviewers who
      - Over supply and temperature the duty cycle spanned 42.5 to 49.6 percent at tt alone, and widening the PMOS shifted that 7-point range without narrowing it. Including fs and sf the range was 10.6 points (40.1 to 50.7 percent).
      - high
      - An output stage driven by rising edges alone (output k sets it and output k+2 resets it) ties duty to the 0/180 error. Its power and area are part of the budgets.
-     - The schematic sweep ``runs/phase_grid_schematic.csv`` with the output stages, 49.0 to 52.0 percent duty at all 69 points, where the start record alone gave 25.2 to 48.8 percent. The stage's own bench holds 49.1 to 51.3 percent at its six corners with equal pairs at 50, 40 and 30 percent (``runs/out_stage_equal.csv``), and the rows ``duty_low`` and ``duty_high`` now hold the schematic in every ``signoff run``.
+     - The schematic sweep ``runs/phase_grid_schematic.csv`` with the output stages, 49.2 to 52.2 percent duty at all 69 points, where the start record alone gave 25.2 to 48.8 percent. The stage's own bench holds 49.7 to 51.6 percent at its six corners with equal pairs at 50, 40 and 30 percent (``runs/out_stage_equal.csv``), and the rows ``duty_low`` and ``duty_high`` now hold the schematic in every ``signoff run``.
    * - B3
      - Because of the [1, 1, -1, -1] input, nodes 1 and 3 do not have the same waveform shape as nodes 0 and 2, and the pulse-centre phases still differed from the sine fit by 0.34 to 3.1 degrees. One of those gaps, 1.94 degrees, came at tt, 1.98 V, -40 C and 470 MHz, where the error row passes.
      - high
      - Both methods now measure the output stage, which gives all four outputs one sharp rectangular shape. The 0.3 degree limit is unchanged.
-     - ``sinefit.py`` runs after every phase bench run. With the output stages the fit agrees within 0.198 degrees at tt, 1.98 V, -40 C and 470 MHz (``runs/phase_b3_tt_1v98_m40c_470mhz.csv``), where the corrector outputs alone gave 0.15 degrees and up to 1.13 degrees over the grid. Over the grid (``runs/phase_grid_schematic.csv``) it misses 0.3 degrees at the two points that do not lock at 860 MHz and at one locked point, ff, 1.98 V, -40 C, 470 MHz (0.330 degrees), where the start record's rising edges are 22.5 degrees off. Those go with the sizing study.
+     - ``sinefit.py`` runs after every phase bench run. With the output stages the fit agrees within 0.187 degrees at tt, 1.98 V, -40 C and 470 MHz (``runs/phase_b3_tt_1v98_m40c_470mhz.csv``), where the corrector outputs alone gave 0.15 degrees and up to 1.13 degrees over the grid. Over the grid (``runs/phase_grid_schematic.csv``) it misses 0.3 degrees at ss, 1.62 V, 125 C and 860 MHz, which does not lock, and at one locked point, ff, 1.98 V, -40 C, 470 MHz (0.420 degrees), where the start record's rising edges are 22.6 degrees off. At ss, 1.62 V, -40 C and 860 MHz, where ``lo90`` runs at half rate, the fit has no fundamental to fit and prints no figures, so signoff counts the row as not measured there. Those go with the sizing study.
    * - B4
      - Loading ``libs.tech/ngspice/sky130.lib.spice`` costs 24 s, where the combined library used by signoff loads in 5.6 s, and results from the two libraries are 3.3 percent apart in power and 0.3 degrees apart in ``err_90``.
      - low
@@ -124,10 +124,10 @@ Third review
      - At ff, 1.98 V, -40 C and 470 MHz the six-stage cascade of the second exploration had corrector outputs of 38.1 percent duty on 0 and 2 and 26.7 percent on 1 and 3. Their pulse centres were in quadrature within 1.0 degree, but their rising edges were 22.9 degrees off, so an output stage timed from rising edges alone would put ``lo90`` and ``lo270`` at +22.9 degrees.
      - high
      - The output stage keeps rising-edge timing, which is exact when both pairs have the same duty, after four pulse-centre stages failed on split pairs in exploration. The sizing study removes the split in the cascade, with the stage in its bench.
-     - The output-stage bench ``benches/out_stage.sp`` with its rows ``out_stage_*`` in every ``signoff run``. With equal pairs the stages read at most 0.0009 degrees at their six corners and both band edges, and with 1-point and 10-point splits they read 1.758 to 1.802 and 17.54 to 17.97 degrees against 1.8 and 18 degrees worked out from the PWL edges (``runs/out_stage_equal.csv``, ``runs/out_stage_split.csv``). On the start record the grid with the stages shows the case itself, 22.5 degrees at ff, 1.98 V, -40 C and 470 MHz and 16.3 and 8.7 degrees at sf and tt, 1.98 V, -40 C (``runs/phase_grid_schematic.csv``). The pair-duty screen of the sizing study comes in that step (not built yet).
+     - The output-stage bench ``benches/out_stage.sp`` with its rows ``out_stage_*`` in every ``signoff run``. With equal pairs the stages read at most 0.0011 degrees at their six corners and both band edges, and with 1-point and 10-point splits they read 1.776 to 1.809 and 17.76 to 17.98 degrees against 1.8 and 18 degrees worked out from the PWL edges (``runs/out_stage_equal.csv``, ``runs/out_stage_split.csv``). On the start record the grid with the stages shows the case itself, 22.6 degrees at ff, 1.98 V, -40 C and 470 MHz and 16.3 and 8.7 degrees at sf and tt, 1.98 V, -40 C (``runs/phase_grid_schematic.csv``). The pair-duty screen of the sizing study comes in that step (not built yet).
    * - T4
      - The CI budget assumed 16 s a run for six schematic stages, but the exploratory runs took 47 to 56 s for 30 to 40 periods at 200 points a period. With 46 grid runs, 30 samples and 3 stretch runs on two cores and then 46 ``narrow_set_a`` runs on one core, that is 78 minutes at 55 s a run, and still 61 minutes at the shortest window.
      - medium
-     - The phase bench runs 28 input periods (3 free-running, 16 settling, 8 measured and 1 for the last falling edges). It stepped at 100 points a period while the correctors drove the gates, and steps at 200 since the output stages came, whose sharper edges left up to 0.4 degrees of step noise in the per-period spread at 100. The run time of one run and of the whole signoff run are measured.
-     - Without the output stages one run at tt, 1.8 V, 27 C and 860 MHz took 13.0 s on one thread on the schematic (median of 5). With them it takes 46.9 s at 200 points a period (median of 5, whole ngspice process), more than twice the 20 s budget, and the output-stage bench takes 4.0 s. The spec group of the whole ``signoff run`` took 544 s on this 8-core machine in CI (598 s for all of CI), against the budget of 15 minutes on 8 cores and 50 on 2, with 99 phase bench runs, 96 output-stage runs and no fault that simulates yet. The comparisons of 100, 200 and 400 points are in the README ("Points a period"). The run time goes with the sizing study (fewer stages) and with the extracted generator, whose layout is not built yet.
+     - The phase bench runs 28 input periods (3 free-running, 16 settling, 8 measured and 1 for the last falling edges). It stepped at 100 points a period while the correctors drove the gates, and steps at 200 since the output stages came, whose sharper edges left up to 0.4 degrees of step noise in the per-period spread at 100. The deck solves with KLU and saves only the four gate voltages and the supply current. The run time of one run and of the whole signoff run are measured.
+     - With the output stages one run takes 24.1 s of CPU time on one thread at tt, 1.8 V, 27 C and 860 MHz and 25.9 s at ff, 1.98 V, -40 C and 470 MHz, against 29.8 and 32.1 s before KLU and the short ``.save`` list (medians of 5 whole ngspice runs, each deck in turn under farm-bench), and 13.0 s before the stages at 100 points a period. That is still at or over the budget of 24 s. A whole ``signoff run`` took 390 s of wall time and 50.8 CPU-minutes (user and system) on this 8-core machine, with 99 phase bench runs, 96 output-stage runs and one layout fault, against the budget of 15 minutes on 8 cores. Ten settling periods in place of 16 left sf, 1.62 V, -40 C unlocked at 665 and 860 MHz (``runs/phase_grid_settle_10.csv``), so the bench keeps 16. The comparisons of 100, 200 and 400 points are in the README ("Points a period"). The run time goes with the sizing study (fewer stages) and with the extracted generator, whose layout is not built yet.
 

@@ -184,6 +184,48 @@ test bench-3.6 {a missing fit figure fails even when the run exited 0} -body {
     ::tenphasor::bench::Read $folder 0
 } -returnCodes error -match glob -result {no figure fit_gap_deg, see */nogap/post.log}
 
+proc unfit_post {} {
+    return "sinefit: no fit figures, v(lo90) has a fundamental of 0.0157 V, under 1% of the 1.62 V supply\n"
+}
+
+test bench-3.7 {a fit with no fundamental keeps the crossing figures and gives its reason} -body {
+    set folder [finished halfrate [good_log] [unfit_post]]
+    set result [::tenphasor::bench::Read $folder 0]
+    list [dict get $result err_270_deg] [dict get $result fit_gap_deg] \
+        [dict get $result fit_err_90_deg] [dict get $result note]
+} -result {0.25 {} {} {sinefit: no fit figures, v(lo90) has a fundamental of 0.0157 V, under 1% of the 1.62 V supply}}
+
+test bench-3.8 {a fit figure printed beside the no-fit line fails} -body {
+    set folder [finished halfgap [good_log] "[unfit_post]fit_gap_deg = 0.01\n"]
+    ::tenphasor::bench::Read $folder 0
+} -returnCodes error -match glob -result {figure fit_gap_deg printed with no fit figures, see */halfgap/post.log}
+
+test bench-3.9 {runs with no fit figure are left out of the worst, either order} -setup {
+    array set ::tenphasor::bench::State {}
+} -body {
+    set ::tenphasor::bench::State(results) [dict create \
+        0 {fit_gap_deg 0.2} 1 {fit_gap_deg {}} 2 {fit_gap_deg 0.1}]
+    set first [::tenphasor::bench::Measured {0 1 2} fit_gap_deg]
+    set ::tenphasor::bench::State(results) [dict create \
+        0 {fit_gap_deg {}} 1 {fit_gap_deg 0.1} 2 {fit_gap_deg 0.2}]
+    list $first [::tenphasor::bench::Measured {0 1 2} fit_gap_deg] \
+        [::tenphasor::bench::Measured {0} fit_gap_deg]
+} -cleanup {
+    array unset ::tenphasor::bench::State
+} -result {{0 2} {1 2} {}}
+
+test bench-3.10 {the record keeps a run with no fit, its fit columns empty and its note as status} -body {
+    set path [file join [temporaryDirectory] unfit.csv]
+    set corner {process ss vdd 1.62 temp -40 res high cap high}
+    set figures [::tenphasor::bench::Figures phase]
+    set result [::tenphasor::bench::Read [finished halfcsv [good_log] [unfit_post]] 0]
+    ::tenphasor::bench::Csv $path "test" [dict create 0 $result] \
+        [list [list 0 [list ss_1v62_m40c $corner 860e6 "" {}]]] $figures {}
+    set row [lindex [split [string trim [slurp $path]] \n] end]
+    file delete $path
+    set row
+} -result {ss_1v62_m40c,ss,1.62,-40,high,high,8.6e+08,,1,-0.5,0.25,1,48,52,97,7.5,0.6,0.001,0.002,,,,,"sinefit: no fit figures, v(lo90) has a fundamental of 0.0157 V, under 1% of the 1.62 V supply"}
+
 # The locked row's bound, read from a limits file
 proc limits_file {name text} {
     makeFile $text $name
@@ -258,6 +300,84 @@ test bench-6.6 {a mismatch header takes the kit's _mm section and the seed} -bod
 test bench-7.1 {a path with a space and a quote reaches bash whole} -body {
     exec bash -c "printf %s [::tenphasor::spice::quote {run folder/it's}]"
 } -result {run folder/it's}
+
+# A project of its own whose phase deck drives the outputs with PWL sources.
+# lo90 is delayed by npp x 10 fs, so each -points gives its own err_90_deg
+# (0.310 degrees at 100 points, 0.929 at 300), while the run's label stays
+# tt_860mhz for both.
+proc pwl_project {} {
+    global root
+    set project [file join [temporaryDirectory] pwl_project]
+    file delete -force $project
+    foreach folder {benches cells signoff} {
+        file mkdir [file join $project $folder]
+    }
+    set deck [slurp [phase_case_deck [file join [temporaryDirectory] pwl_deck]]]
+    set start [string first "Vlo90 lo90" $deck]
+    set end [string first "+ )" $deck $start]
+    set deck [string replace $deck $end [expr {$end + 2}] "+ ) td=\{npp*1e-14\}"]
+    set channel [open [file join $project benches phase.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    file copy [file join $root benches sinefit.py] [file join $project benches]
+    file copy [file join $root signoff quad_gen.limits.toml] [file join $project signoff]
+    foreach path [::tenphasor::bench::Netlists] {
+        file copy [file join $root $path] [file join $project cells]
+    }
+    return $project
+}
+
+# Starts the commands together in a folder, returns {status stdout stderr} of each
+proc together {folder commands} {
+    global tool
+    set here [pwd]
+    cd $folder
+    set channels {}
+    try {
+        foreach arguments $commands {
+            lappend channels [open |[list $tool {*}$arguments 2>@1] r]
+        }
+    } finally {
+        cd $here
+    }
+    set results {}
+    foreach channel $channels {
+        set out [read $channel]
+        set status 0
+        if {[catch {close $channel} message options]} {
+            set status [lindex [dict get $options -errorcode] 2]
+        }
+        lappend results [list $status $out]
+    }
+    return $results
+}
+
+test bench-8.1 {two commands started together each finish with the figures of their own runs} -setup {
+    source [file join $root tests cases phase_waves.tcl]
+    set project [pwl_project]
+    set stale [file join $project build runs phase 999999999]
+    set live [file join $project build runs phase [pid]]
+    file mkdir $stale $live
+} -body {
+    set results [together $project {
+        {bench -corner tt -f 860e6 -points 100}
+        {bench -corner tt -f 860e6 -points 300}
+    }]
+    set found {}
+    foreach result $results expected {0.3096 0.9288} {
+        lassign $result status out
+        set figures [::tenphasor::spice::figures $out]
+        if {$status != 0 || ![dict exists $figures err_90_deg]} {
+            lappend found "exit $status: [string trim $out]"
+            continue
+        }
+        lappend found [expr {abs([dict get $figures err_90_deg] - $expected) < 0.02}]
+    }
+    set folders [glob -nocomplain -directory [file join $project build runs phase] -tails *]
+    lappend found [llength $folders] [file exists $stale] [file exists $live]
+} -cleanup {
+    file delete -force $project [file join [temporaryDirectory] pwl_deck]
+} -result {1 1 3 0 1}
 
 # One whole run of the schematic generator
 test bench-4.1 {tt, 860 MHz prints every figure once and exits 0} -body {

@@ -118,6 +118,37 @@ test phase-power {1.8 V into 324 ohm reads 10.000 mW} -body {
     misses [figures power] power_mw 10.000 0.01
 } -result {}
 
+# Swing between the settled levels
+proc every {value} {
+    list lo0 $value lo90 $value lo180 $value lo270 $value
+}
+
+test phase-swing-full {rail-to-rail outputs read 100} -body {
+    misses [figures swing-full] swing_min_pct 100 0.1
+} -result {}
+
+test phase-swing-overshoot {a 15 percent spike past the rail after each edge still reads 100} -body {
+    misses [figures swing-overshoot -overshoot [every 15]] \
+        swing_min_pct 100 0.1 err_max_deg 0 0.01
+} -result {}
+
+test phase-swing-short {0.1 to 1.7 V at 1.8 V reads 88.9, under the 90 percent row} -body {
+    misses [figures swing-short -levels [every {0.1 1.7}]] swing_min_pct 88.89 0.1
+} -result {}
+
+test phase-swing-sag {a high level sagging to 80 percent at the pulse centre reads 80 or less} -body {
+    set swing [dict get [figures swing-sag -sag [every 80]] swing_min_pct]
+    list [expr {$swing <= 80.0 + 1e-6}] [expr {$swing > 79.9}]
+} -result {1 1}
+
+test phase-swing-lowest {the lowest of the four, on lo90 and then on lo270} -body {
+    concat \
+        [misses [figures swing-lo90 -levels {lo90 {0.2 1.6} lo270 {0.1 1.7}}] \
+            swing_min_pct 77.78 0.1] \
+        [misses [figures swing-lo270 -levels {lo90 {0.1 1.7} lo270 {0.2 1.6}}] \
+            swing_min_pct 77.78 0.1]
+} -result {}
+
 # Period by period
 test phase-spread {+1 and -1 degree in turn on lo90} -body {
     misses [figures spread -pattern {lo90 {1 -1}}] \
@@ -152,6 +183,10 @@ test phase-centred-duty {45 and 55 percent pulses centred on their quarter perio
 # Runs the bench must refuse
 test phase-flat-output {lo180 held at 0 V} -body {
     refusal flat -flat {lo180 0}
+} -result {1 1 0}
+
+test phase-flat-high {lo90 held at VDD} -body {
+    refusal flat-high -flat {lo90 1.8}
 } -result {1 1 0}
 
 # The bench's .tran is given a stop time half way through the window, which

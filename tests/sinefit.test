@@ -7,7 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests helpers.tcl]
 
 set cases [file join $root tests test_sinefit.py]
-set expected 18
+set expected 23
 
 # Names come from the source, so that a case which never ran still fails by name.
 set names {}

@@ -35,6 +35,12 @@ def pulses(centre, duty=0.5):
     return VDD * numpy.clip((duty / 2 + RAMP / 2 - numpy.abs(distance)) / RAMP, 0, 1)
 
 
+def half_rate(centre):
+    # Square wave at half the input frequency, centre in input periods
+    distance = (times() / PERIOD / 2 - centre / 2 + 0.5) % 1 - 0.5
+    return VDD * numpy.clip((0.25 + RAMP / 4 - numpy.abs(distance)) / (RAMP / 2), 0, 1)
+
+
 def quadrature(lags=(90, 180, 270), duties=(0.5, 0.5, 0.5, 0.5)):
     centres = [0.3037] + [0.3037 + lag / 360 for lag in lags]
     return [pulses(centre, duty) for centre, duty in zip(centres, duties)]
@@ -153,6 +159,43 @@ class SineFitTests(unittest.TestCase):
     def test_gap_worst_positive_on_lo270(self):
         self.write(quadrature(), crossings=(-0.4, 0.1, 0.6))
         self.assertAlmostEqual(self.figures()["fit_gap_deg"], 0.6, delta=0.01)
+
+    # Outputs at half rate switch but have no fundamental at the input frequency
+    def assertUnfit(self, pattern):
+        done = self.run_script(self.folder)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertFalse([line for line in done.stdout.splitlines() if FIGURE.match(line)], done.stdout)
+        self.assertRegex(done.stdout, r"(?m)^sinefit: no fit figures, " + pattern)
+
+    def test_all_at_half_rate(self):
+        self.write([half_rate(centre) for centre in (0.3037, 0.8037, 1.3037, 1.8037)])
+        self.assertUnfit(r"v\(lo0\) has a fundamental of [0-9.e-]+ V, under 1% of the 1.8 V supply")
+
+    def test_lo90_at_half_rate(self):
+        waves = quadrature()
+        waves[1] = half_rate(0.5537)
+        self.write(waves)
+        self.assertUnfit(r"v\(lo90\) has a fundamental")
+
+    def test_lo270_at_half_rate(self):
+        waves = quadrature()
+        waves[3] = half_rate(1.0537)
+        self.write(waves)
+        self.assertUnfit(r"v\(lo270\) has a fundamental")
+
+    def half_rate_with_fundamental(self, share):
+        waves = quadrature()
+        angle = 2 * math.pi * FREQ * times()
+        waves[1] = half_rate(0.5537) + share * VDD * numpy.cos(angle)
+        self.write(waves)
+
+    def test_fundamental_just_under_the_share(self):
+        self.half_rate_with_fundamental(0.0099)
+        self.assertUnfit(r"v\(lo90\) has a fundamental of 0.0178\d* V")
+
+    def test_fundamental_just_over_the_share(self):
+        self.half_rate_with_fundamental(0.0101)
+        self.figures()
 
     # Refusals
     def test_flat_output(self):

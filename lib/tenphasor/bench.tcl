@@ -297,11 +297,22 @@ proc ::tenphasor::bench::Read {folder status {figures ""}} {
     if {$status != 0} {
         return -code error "the run exited with $status, see $log"
     }
-    set found [dict merge $found \
-        [::tenphasor::spice::figures [::tenphasor::spice::Slurp $postlog]]]
+    set post [::tenphasor::spice::Slurp $postlog]
+    set found [dict merge $found [::tenphasor::spice::figures $post]]
+
+    # An output with no fundamental leaves the fit figures empty, and the
+    # run keeps its crossing figures with the fit's reason as its note.
+    set unfit [regexp -line {^sinefit: no fit figures, .*$} $post note]
     set result [dict create]
     dict for {name sense} $figures {
         set where [expr {[string match fit_* $name] ? $postlog : $log}]
+        if {$unfit && [string match fit_* $name]} {
+            if {[dict exists $found $name]} {
+                return -code error "figure $name printed with no fit figures, see $where"
+            }
+            dict set result $name ""
+            continue
+        }
         if {![dict exists $found $name]} {
             return -code error "no figure $name, see $where"
         }
@@ -310,6 +321,9 @@ proc ::tenphasor::bench::Read {folder status {figures ""}} {
             return -code error "figure $name is not a number, see $where"
         }
         dict set result $name $value
+    }
+    if {$unfit} {
+        dict set result note $note
     }
     return $result
 }
@@ -327,6 +341,9 @@ proc ::tenphasor::bench::Finished {key status} {
             [dict get $result err_max_deg] [dict get $result duty_min_pct] \
             [dict get $result duty_max_pct] [dict get $result swing_min_pct] \
             [dict get $result power_mw] [dict get $result period_err_ppm]]
+        if {[dict exists $result note]} {
+            append line ", no fit figures"
+        }
     }
     if {$State(total) > 1} {
         lassign $run name - frequency seed values
@@ -356,12 +373,33 @@ proc ::tenphasor::bench::Summary {keys heading} {
     variable State
     puts $heading
     dict for {name sense} [Figures $State(bench)] {
-        set values [lmap key $keys {dict get $State(results) $key $name}]
+        set measured [Measured $keys $name]
+        if {[llength $measured] == 0} {
+            puts [format "  %-16s %12s" $name "not measured"]
+            continue
+        }
+        set values [lmap key $measured {dict get $State(results) $key $name}]
         set index [worst $sense $values]
-        lassign [dict get $State(prepared) [lindex $keys $index]] - - run
+        lassign [dict get $State(prepared) [lindex $measured $index]] - - run
         lassign $run corner - frequency seed parameters
-        puts [format "  %-16s %12s  at %s" $name [Value [lindex $values $index]] \
+        set line [format "  %-16s %12s  at %s" $name [Value [lindex $values $index]] \
             [Where $corner $frequency $seed $parameters]]
+        set missing [expr {[llength $keys] - [llength $measured]}]
+        if {$missing > 0} {
+            append line ", $missing not measured"
+        }
+        puts $line
+    }
+}
+
+# Keys whose run gave a value of the figure
+proc ::tenphasor::bench::Measured {keys name} {
+    variable State
+    lmap key $keys {
+        if {[dict get $State(results) $key $name] eq ""} {
+            continue
+        }
+        set key
     }
 }
 
@@ -384,9 +422,14 @@ proc ::tenphasor::bench::Csv {path command results order figures names} {
                 "\"failed: [string map {\" '} [dict get $result error]]\""
         } else {
             foreach name [dict keys $figures] {
-                lappend row [Value [dict get $result $name]]
+                set value [dict get $result $name]
+                lappend row [expr {$value eq "" ? "" : [Value $value]}]
             }
-            lappend row ok
+            if {[dict exists $result note]} {
+                lappend row "\"[string map {\" '} [dict get $result note]]\""
+            } else {
+                lappend row ok
+            }
         }
         puts $channel [join $row ,]
     }
@@ -407,8 +450,7 @@ proc ::tenphasor::bench::main {arguments} {
             return -code error "bench: cannot read $path"
         }
     }
-    set base [file join build runs $bench]
-    file mkdir $base
+    set base [::tenphasor::spice::command_folder $bench]
     array unset State
     set State(bench) $bench
     set State(prepared) [dict create]
@@ -440,8 +482,14 @@ proc ::tenphasor::bench::main {arguments} {
     set good [lsort -integer $good]
     set failed [lsort -integer $failed]
     if {$State(total) == 1 && [llength $good] == 1} {
-        dict for {name value} [dict get $State(results) 0] {
-            puts "$name = [Value $value]"
+        set result [dict get $State(results) 0]
+        dict for {name sense} $figures {
+            if {[dict get $result $name] ne ""} {
+                puts "$name = [Value [dict get $result $name]]"
+            }
+        }
+        if {[dict exists $result note]} {
+            puts [dict get $result note]
         }
     } elseif {[llength $good] > 0} {
         # Unlocked runs are listed apart, since their phase figures swamp
@@ -482,7 +530,14 @@ proc ::tenphasor::bench::main {arguments} {
             puts ""
             puts "Monte Carlo at [Where $name $frequency {} $values], [llength $keys] samples"
             dict for {figure sense} $figures {
-                set values [lmap key $keys {dict get $State(results) $key $figure}]
+                set measured [Measured $keys $figure]
+                if {[llength $measured] < [llength $keys]} {
+                    puts "$figure: [expr {[llength $keys] - [llength $measured]}] samples not measured"
+                }
+                if {[llength $measured] == 0} {
+                    continue
+                }
+                set values [lmap key $measured {dict get $State(results) $key $figure}]
                 lassign [statistics $values] mean sigma
                 set index [worst $sense $values]
                 puts "${figure}_mean = [Value $mean]"

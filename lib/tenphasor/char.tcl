@@ -376,8 +376,7 @@ proc ::tenphasor::char::main {arguments} {
     set settings [Options $arguments]
     dict with settings {}
 
-    set base [file join build runs char]
-    file mkdir $base
+    set base [::tenphasor::spice::command_folder char]
     array unset State
     set State(prepared) [dict create]
     set State(results) [dict create]

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package require tenphasor::cli
 
 namespace eval ::tenphasor::spice {
-    namespace export models header folder write_deck figures errors read_log pool cores quote run_record
+    namespace export models header folder command_folder write_deck figures errors read_log pool cores quote run_record
     namespace export choose corners frequencies bound
 
     variable library sky130A/libs.tech/combined/sky130.lib.spice
@@ -130,6 +130,29 @@ proc ::tenphasor::spice::folder {path} {
     }
     Write [file join $path .spiceinit] "[join $lines \n]\n"
     return $path
+}
+
+# The folder of one command's runs, build/runs/KIND/PID, made afresh. Two
+# commands started together in one checkout never share a run folder. Folders
+# of commands that have ended are removed first, to keep build/ from growing,
+# and only where /proc shows which processes still run.
+proc ::tenphasor::spice::command_folder {kind} {
+    set process [pid]
+    set base [file join build runs $kind]
+    file mkdir $base
+    if {[file isdirectory /proc/self]} {
+        foreach path [glob -nocomplain -directory $base -types d *] {
+            set name [file tail $path]
+            if {[regexp {^[0-9]+$} $name] && $name != $process
+                    && ![file exists [file join /proc $name]]} {
+                file delete -force $path
+            }
+        }
+    }
+    set folder [file join $base $process]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
 }
 
 # run.sp in the folder: title, header, cells, the deck without its title,

@@ -65,11 +65,20 @@ proc ::phase_waves::evaluate {expression values} {
 # PWL points of one output. Pulse m is centred at
 # P*(m + 0.4 + (phase + pattern(m))/360), so with the default phases the
 # rising crossings sit at 0.15, 0.4, 0.65 and 0.9 of each period, well clear
-# of the window edges, which fall on whole input periods.
-proc ::phase_waves::points {period phase duty pattern until vdd end} {
+# of the window edges, which fall on whole input periods. levels gives the
+# low and high voltages, overshoot a spike of that percent of vdd past the
+# new level just after each edge, and sag a high level that falls to that
+# percent of vdd at the pulse centre.
+proc ::phase_waves::points {period phase duty pattern until vdd end
+        {levels {}} {overshoot 0} {sag ""}} {
     variable edge
+    if {$levels eq ""} {
+        set levels [list 0 $vdd]
+    }
+    lassign $levels low high
+    set spike [expr {$overshoot/100.0*$vdd}]
     set width [expr {$duty/100.0*$period}]
-    set points [list 0 0]
+    set points [list 0 $low]
     set last 0.0
     for {set m 0} {1} {incr m} {
         set shift [lindex $pattern [expr {$m % [llength $pattern]}]]
@@ -82,11 +91,28 @@ proc ::phase_waves::points {period phase duty pattern until vdd end} {
         if {$rise <= $last} {
             continue
         }
-        foreach {time level} [list $rise 0 [expr {$rise + $edge}] $vdd \
-                $fall $vdd [expr {$fall + $edge}] 0] {
+        set pulse [list $rise $low]
+        if {$spike > 0} {
+            lappend pulse [expr {$rise + $edge}] [expr {$high + $spike}] \
+                [expr {$rise + 2*$edge}] $high
+        } else {
+            lappend pulse [expr {$rise + $edge}] $high
+        }
+        if {$sag ne ""} {
+            lappend pulse $centre [expr {$sag/100.0*$vdd}]
+        }
+        lappend pulse $fall $high
+        if {$spike > 0} {
+            lappend pulse [expr {$fall + $edge}] [expr {$low - $spike}] \
+                [expr {$fall + 2*$edge}] $low
+            set last [expr {$fall + 2*$edge}]
+        } else {
+            lappend pulse [expr {$fall + $edge}] $low
+            set last [expr {$fall + $edge}]
+        }
+        foreach {time level} $pulse {
             lappend points [format %.10e $time] $level
         }
-        set last [expr {$fall + $edge}]
     }
     return $points
 }
@@ -99,6 +125,9 @@ proc ::phase_waves::points {period phase duty pattern until vdd end} {
 #   -pattern  degrees added pulse by pulse, cycled
 #   -flat     level in volts held for the whole run
 #   -until    input periods after which the output stops switching
+#   -levels   low and high voltage
+#   -overshoot  spike past the new level after each edge, percent of vdd
+#   -sag      level at the pulse centre, percent of vdd
 # The others take one value:
 #   -bench    deck in benches/, phase.sp unless given
 #   -set      dict of deck parameters, set after the deck's own
@@ -111,7 +140,8 @@ proc ::phase_waves::deck {folder args} {
 
     set options [dict create -frequency 860e6 -vdd 1.8 -load 324 \
         -phase {lo0 0 lo90 90 lo180 180 lo270 270} -duty {} -scale {} \
-        -pattern {} -flat {} -until {} -stop "" -corners 0 -bench phase.sp -set {}]
+        -pattern {} -flat {} -until {} -levels {} -overshoot {} -sag {} -stop "" \
+        -corners 0 -bench phase.sp -set {}]
     foreach {name value} $args {
         if {![dict exists $options $name]} {
             error "unknown option \"$name\""
@@ -173,8 +203,13 @@ proc ::phase_waves::deck {folder args} {
         if {[dict exists $options -until $out]} {
             set until [expr {[dict get $options -until $out]/$frequency}]
         }
+        set shape {}
+        foreach {name default} {-levels {} -overshoot 0 -sag {}} {
+            lappend shape [expr {[dict exists $options $name $out]
+                ? [dict get $options $name $out] : $default}]
+        }
         set points [points [expr {$scale/$frequency}] [dict get $options -phase $out] \
-            $duty $pattern $until $vdd $end]
+            $duty $pattern $until $vdd $end {*}$shape]
         lappend lines "V$out $out 0 PWL("
         foreach {time level} $points {
             lappend lines "+ $time $level"

@@ -194,12 +194,21 @@ The control script finds the crossings of each switch gate at VDD/2 with
 between a rising and the next falling crossing, taken period by period
 against `lo0`.
 
+A mixer switch needs its gate near VDD while it conducts and near 0 while it
+is off, so swing is read on the settled levels and not from peak to peak,
+where the overshoot after an edge would count. For each gate the bench takes
+the lowest voltage over the middle half of every high interval in the window
+and the highest voltage over the middle half of every low interval (both
+bounded by the crossings at VDD/2). `swing_min_pct` is the lowest of the four
+differences, in percent of VDD. A gate going from 0.1 to 1.7 V at 1.8 V reads
+88.9 percent, under the 90 percent row.
+
 | figure | meaning |
 | --- | --- |
 | `err_90_deg`, `err_180_deg`, `err_270_deg` | mean signed error of lo90, lo180 and lo270 against lo0 over the window, positive when the output lags |
 | `err_max_deg` | largest magnitude of the three |
 | `duty_min_pct`, `duty_max_pct` | least and greatest duty cycle of the four outputs |
-| `swing_min_pct` | smallest peak-to-peak swing of a gate, in percent of VDD |
+| `swing_min_pct` | smallest swing of a gate between its settled levels, in percent of VDD |
 | `power_mw` | mean power drawn from the block's VDD over the window |
 | `period_err_ppm` | largest deviation of an output's period from the input period, from its edge spacing and from its count of rising edges in the window |
 | `settle_deg` | largest change of a mean error between the first and the last half of the window |
@@ -213,18 +222,27 @@ window, or a run cut short, voids the run with an `Error:` line. An output
 that stops or skips inside the window still prints its figures, and its
 count of edges puts it far outside the `locked` row. A rise in the window
 whose fall comes after the end of the run (an output at half rate) is left
-out of the count, so such a run prints figures too. The rows `locked_spread` and
+out of the count, so such a run prints figures too. An output at half rate
+has almost no fundamental at the input frequency, so for an output whose
+fundamental is under 1 percent of VDD the sine fit prints no figures and one
+line that says why. signoff then counts `fit_agreement` as not measured at
+that point and judges the other rows on the crossing figures, and
+`tenphasor bench` keeps the run with empty fit columns and that line as its
+status in the record. The rows `locked_spread` and
 `mc_locked_spread` of `signoff/quad_gen.toml` hold `spread_deg` to 0.2
 degrees at every corner, band edge and Monte Carlo sample, so that a ring
 held by the injection but not quenched by it cannot hide behind the
-eight-period means. They extend `locked` and `mc_locked`, whose pending rows
-hold them open until the generator is laid out.
+eight-period means. They extend `locked` and `mc_locked`, and like them are
+held open by pending rows until the generator is laid out.
 
-`tenphasor bench` runs the same deck with ngspice, one thread a run, in its
-own folder under `build/runs/phase/` (`build/runs/out_stage/` for
-`-bench out_stage`). It writes the kit's combined library
-with the corner written out, as signoff does, takes the kit's mismatch
-sections with `-mc`, and gives sample i the seed `-seed` + i. `-corner`
+`tenphasor bench` runs the same deck with ngspice, one thread a run, each in
+its own folder under `build/runs/phase/PID/`, where PID is the command's
+process (`build/runs/out_stage/` for `-bench out_stage`). Two commands
+started together in one checkout therefore never share a folder, and each
+command removes the folders of commands that have ended. It writes the
+kit's combined library with the corner written out, as signoff does, takes
+the kit's mismatch sections with `-mc`, and gives sample i the seed
+`-seed` + i. `-corner`
 takes a process with `-vdd` and `-temp`, or a corner name of the limits
 file, which brings its own supply, temperature and res/cap corner, or a
 comma-separated list of either. `-param "duty=50,40 split=0,10"` sets deck
@@ -239,12 +257,28 @@ copies the four gate voltages of a single run to `DIR/waves.txt`.
 
 At tt, 1.8 V, 27 C and 860 MHz `tenphasor bench` and the schematic items of
 a whole `signoff run` print the same figures to the last digit signoff shows
-(`err_max_deg` 0.12138 degrees, `power_mw` 8.6326 mW, and Monte Carlo
-sigmas of 0.7085, 0.2293 and 0.6967 degrees, `runs/phase_grid_schematic.csv`
-and `runs/phase_mc_schematic.csv` against the CI run's `spec/values.csv`).
-One run there takes 46.9 s on one thread (median of 5 whole ngspice runs on
-the schematic, with the output stages, at 200 points a period), against
-13.0 s before the stages at 100 points.
+(`err_max_deg` 0.12970 degrees, `power_mw` 8.6696 mW, and Monte Carlo
+sigmas of 0.7092, 0.1816 and 0.7052 degrees, `runs/phase_grid_schematic.csv`
+and `runs/phase_mc_schematic.csv` against `spec/values.csv` of a whole `signoff run`).
+One run there takes 24.1 s of CPU time on one thread, against 29.8 s
+before the deck took KLU (`.option klu`) and saved only the four gate
+voltages and the supply current (medians of 5 whole ngspice runs of each
+deck, taken in turn by farm-bench on the schematic with the output stages
+at 200 points a period, median ratio 0.81). At ff 1.98 V -40 C and 470 MHz
+the same pair reads 25.9 and 32.1 s (ratio 0.78). Neither change moved any
+figure of the grid or of the Monte Carlo in the digits recorded. Before the
+output stages, at 100 points a period, a run took 13.0 s. A whole
+`signoff run` takes 390 s of wall time and 50.8 CPU-minutes (user and
+system) on this machine's 8 cores.
+
+Ten settling periods in place of 16 would save a further fifth of the
+steps, and at 65 of the 67 locked points of the grid they moved no phase
+figure by more than 0.0023 degrees and no duty by more than 0.0005 points.
+sf 1.62 V -40 C, the corner that locks slowest, had not settled by then: at
+665 MHz it read 508 ppm and a per-period spread of 1.32 degrees against
+53 ppm and 0.22 degrees with 16 periods, and at 860 MHz 180 ppm against
+0.6 (`runs/phase_grid_settle_10.csv`, the same sweep with
+`-param nsettle=10`). The bench therefore keeps 16.
 
 ### Points a period
 
@@ -270,7 +304,9 @@ At 100 points the step falls on each crossing a little differently from
 period to period, and that noise alone read as up to 0.4 degrees of
 per-period spread at 470 MHz, twice the 0.2 degree limit of `locked_spread`,
 where 400 points read 0.001. The phase bench therefore steps at 200 points a
-period.
+period. Its largest phase change against 400 points, 0.061 degrees at ff
+1.98 V -40 C and 470 MHz, is small against the 3 degree limit of
+`quad_error_max`.
 
 ### Start record on the schematic
 
@@ -283,32 +319,36 @@ history before this change.
 | result | with the output stages | without them |
 | --- | --- | --- |
 | points not locked | 2 of 69, at 860 MHz: ss 1.62 V -40 C (half rate) and ss 1.62 V 125 C | 3 of 69, all at 860 MHz: ss 1.62 V -40 C, ss 1.62 V 125 C and sf 1.62 V -40 C |
-| worst `err_max_deg` over the locked points | 22.5 degrees at ff 1.98 V -40 C, 470 MHz | 1.77 degrees at fs 1.98 V 125 C, 860 MHz |
-| duty over all 69 points | 49.0 to 52.0 percent | 25.2 to 48.8 percent |
-| lowest swing | 105.7 percent | 90.8 percent |
-| worst `fit_gap_deg` over the locked points | 0.330 degrees at ff 1.98 V -40 C, 470 MHz | 1.13 degrees there |
-| worst `spread_deg` over the locked points | 0.238 degrees at sf 1.62 V -40 C, 665 MHz | 0.090 degrees |
-| power at tt, 1.8 V, 27 C, 860 MHz | 8.63 mW | 7.89 mW |
+| worst `err_max_deg` over the locked points | 22.6 degrees at ff 1.98 V -40 C, 470 MHz | 1.77 degrees at fs 1.98 V 125 C, 860 MHz |
+| duty over all 69 points | 49.2 to 52.2 percent | 25.2 to 48.8 percent |
+| lowest swing | 95.7 percent at sf 1.62 V -40 C, 860 MHz, between the settled levels | 90.8 percent, peak to peak |
+| worst `fit_gap_deg` over the locked points | 0.420 degrees at ff 1.98 V -40 C, 470 MHz | 1.13 degrees there |
+| worst `spread_deg` over the locked points | 0.219 degrees at sf 1.62 V -40 C, 665 MHz | 0.090 degrees |
+| power at tt, 1.8 V, 27 C, 860 MHz | 8.67 mW | 7.89 mW |
 
 The runs without the stages stepped at 100 points a period and those with
-them at 200. The output stages read the rising-edge phase of the corrector
-outputs. The start record splits the duty of its pairs at fast, cold
+them at 200. The runs without the stages read swing from peak to peak, as
+the bench did then, and with the stages that reading was 105.7 to 107.8
+percent, because it counted the overshoot after each edge. Between the
+settled levels the grid reads 95.7 to 99.9 percent, lowest at 1.62 V and
+860 MHz, where the gates have the least time to settle. The output stages
+read the rising-edge phase of the corrector outputs. The start record splits the duty of its pairs at fast, cold
 corners and 470 MHz (for example 35 and 40 percent at sf 1.98 V -40 C
 before the stages), so the errors there grow from about 1 degree on pulse
 centres to 9 to 22 degrees on rising edges, which is the third review's case
 T1 and the sizing study's to remove. The last corrector now drives the stage
 inputs (about 8 fF from their gate areas) in place of a 50 fF switch gate, so its ring
 runs faster. That locks sf 1.62 V -40 C at 860 MHz, but at 665 MHz the same
-corner now holds its period only to 57 ppm with a per-period spread of 0.24
+corner now holds its period only to 53 ppm with a per-period spread of 0.22
 degrees. The fit misses its 0.3 degree row at one locked point, ff 1.98 V
--40 C at 470 MHz (0.330 degrees), where the rising edges are 22.5 degrees
+-40 C at 470 MHz (0.420 degrees), where the rising edges are 22.6 degrees
 off. At tt, 1.98 V, -40 C and 470 MHz, the sine-fit case of the first review
-(B3), the fit agrees within 0.198 degrees
+(B3), the fit agrees within 0.187 degrees
 (`runs/phase_b3_tt_1v98_m40c_470mhz.csv`), where the error row reads 8.7
 degrees.
 
 The Monte Carlo at tt and 860 MHz (30 samples, seeds 1 to 30) gave sigmas of
-0.709, 0.229 and 0.697 degrees for lo90, lo180 and lo270 with the stages
+0.709, 0.182 and 0.705 degrees for lo90, lo180 and lo270 with the stages
 (`runs/phase_mc_schematic.csv`) and 0.742, 0.376 and 0.862 degrees without
 them (`runs/phase_mc_schematic_no_stage.csv`), with every sample locked.
 Without the stages the error is taken on the corrector's pulse centres and
@@ -353,15 +393,23 @@ the NAND's threshold.
 | --- | --- | --- |
 | window | inverter on `next` | N 1.0, P 0.42 |
 | pulse | NAND of `phase` and the window, the phase device next to the output | N 3.0 in series, P 2.0 |
-| reset | inverter on `reset` | N 1.0, P 2.0 |
-| drive | pull-up on the pulse, pull-down on the reset | P 3.5, N 3.0 |
+| reset | inverter on `reset` | N 1.0, P 3.0 |
+| drive | pull-up on the pulse, pull-down on the reset | P 4.5, N 3.0 |
 | keeper | sense and hold inverters | N 0.42, P 0.42, hold at L 1.0 |
 
 The set path has two inverting stages (the NAND and the driver PMOS) and the
 reset path three (the NAND, the reset inverter and the driver NMOS), so the
-reset would come late. The driver PMOS is made a little stronger than the
-NMOS to make up for that, which puts the duty within 1.4 points of 50
-percent at every corner of the stage's bench. The pulse NMOS are wide
+reset would come late. The driver PMOS must also bring the switch gate close
+to VDD within its quarter-period pulse, after which only the keeper holds
+it. At P 3.5 um the extracted stage reached 89.0 percent of VDD between the
+settled levels at sf, 1.62 V, -40 C and 860 MHz (signoff's extracted run,
+with the 40 percent duty case), under the 90 percent row, and the rise went
+on through the keeper for another 200 ps. At P 4.5 um it reads 93.4 percent
+there (`signoff sim` on the extracted stage). A faster rise alone lengthens
+the output pulse, so the reset inverter's PMOS grew from 2.0 to 3.0 um to
+speed the reset path by about as much. The duty stays within 1.6 points of
+50 percent at every corner of the stage's bench, and the four stages draw
+0.037 mW more at tt. The pulse NMOS are wide
 because the slow corrector edges turn their threshold mismatch into timing.
 The window NMOS and the NAND PMOS end the pulse, and they must do it before
 the opposite pulse starts a quarter period later. With minimum devices
@@ -392,20 +440,20 @@ sf 1.62 V -40 C, at 470 and 860 MHz, on the extracted stage.
 
 | case (`runs/`) | worst over the six corners and both frequencies |
 | --- | --- |
-| equal pairs at 50, 40 and 30 percent (`out_stage_equal.csv`) | error 0.0009 degrees, duty 49.1 to 51.3 percent, swing 104.7 percent |
-| pairs at 45/44 and 40/39 (`out_stage_split.csv`) | error 1.758 to 1.802 degrees against 1.8 from the PWL edges, largest gap 0.042 degrees at sf 1.62 V -40 C, 860 MHz |
-| pairs at 45/35 and 40/30 (`out_stage_split.csv`) | error 17.54 to 17.97 degrees against 18 from the PWL edges, largest gap 0.46 degrees at ss 1.62 V -40 C, 860 MHz |
+| equal pairs at 50, 40 and 30 percent (`out_stage_equal.csv`) | error 0.0011 degrees, duty 49.7 to 51.6 percent, swing 95.4 percent (ss 1.62 V -40 C, 860 MHz) |
+| pairs at 45/44 and 40/39 (`out_stage_split.csv`) | error 1.776 to 1.809 degrees against 1.8 from the PWL edges, largest gap 0.024 degrees at sf 1.62 V -40 C, 860 MHz |
+| pairs at 45/35 and 40/30 (`out_stage_split.csv`) | error 17.76 to 17.98 degrees against 18 from the PWL edges, largest gap 0.24 degrees at ss 1.62 V -40 C, 860 MHz |
 | every output held high at the start (`out_stage_held.csv`) | the same figures as the plain start to the digits printed |
-| 30 mismatch samples at tt, 860 MHz (`out_stage_mc.csv`) | sigma 0.354, 0.201 and 0.339 degrees for lo90, lo180 and lo270 |
+| 30 mismatch samples at tt, 860 MHz (`out_stage_mc.csv`) | sigma 0.337, 0.162 and 0.324 degrees for lo90, lo180 and lo270 |
 
 No point misses. With a 10-point split the shorter odd pulses slow the
-stage's rise a little at 1.62 V, -40 C and 860 MHz, so it reads up to 0.46
-degrees less than the inputs' 18 degrees on the schematic and 0.91 on the
-extracted stage. The `out_stage_split_large` row (40/30) therefore allows 1
+stage's rise a little at 1.62 V, -40 C and 860 MHz, so it reads up to 0.24
+degrees less than the inputs' 18 degrees on the schematic and 0.56 on the
+extracted stage (0.46 and 0.91 with the smaller driver). The `out_stage_split_large` row (40/30) therefore allows 1
 degree and `out_stage_split_small` (45/44) 0.2 degrees. The four stages draw
-0.850 mW at tt, 1.8 V, 27 C and 860 MHz with equal pairs at 50 percent,
+0.887 mW at tt, 1.8 V, 27 C and 860 MHz with equal pairs at 50 percent,
 counting the switch gates they charge, against a budget of 1 mW, and up to
-1.13 mW at fs 1.98 V 125 C. Their own mismatch stays under the 0.5 degree
+1.17 mW at fs 1.98 V 125 C. Their own mismatch stays under the 0.5 degree
 share that the budget gives them. lo180 sits lower because lo0 and lo180
 share their two pulses.
 
@@ -446,7 +494,7 @@ on local interconnect and the five pin pads on metal 1, all in one band. The
 cell draws no metal 2 or metal 3. A stub lands on a pad 0.14 um from its left
 end in the upper row and 0.54 um from it in the lower one.
 
-With the committed record the cell is 7.87 um wide and 9.07 um high, and
+With the committed record the cell is 7.87 um wide and 10.07 um high, and
 its pads are 0.32 um high, centred 4.285 um above the VSS edge.
 
 | pin | metal 1 pad, x (um) |
