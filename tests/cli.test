@@ -21,7 +21,7 @@ proc refused {pattern args} {
 test cli-1.1 {no arguments prints a line for every command and exits 0} -body {
     lassign [run $tool] status out err
     set missing {}
-    foreach command {model char size bench layout drc lvs pex sheet} {
+    foreach command {model char size bench layout drc lvs pex symmetry sheet} {
         if {![regexp -line "^\\s+$command\\s+\\S" $out]} {
             lappend missing $command
         }
@@ -73,7 +73,7 @@ test cli-3.3 {layout without its script exits 2 with one line} -setup {
     set copy [makeDirectory copy]
     file mkdir [file join $copy bin] [file join $copy lib tenphasor]
     file copy [file join $root bin tenphasor] [file join $copy bin]
-    foreach name {pkgIndex bench char cli model record size spice topology} {
+    foreach name {pkgIndex bench char cli model record size spice symmetry topology} {
         file copy [file join $root lib tenphasor $name.tcl] [file join $copy lib tenphasor]
     }
 } -body {

@@ -7,6 +7,7 @@ package ifneeded tenphasor::model    0.1 [list source [file join $dir model.tcl]
 package ifneeded tenphasor::record   0.1 [list source [file join $dir record.tcl]]
 package ifneeded tenphasor::size     0.1 [list source [file join $dir size.tcl]]
 package ifneeded tenphasor::spice    0.1 [list source [file join $dir spice.tcl]]
+package ifneeded tenphasor::symmetry 0.1 [list source [file join $dir symmetry.tcl]]
 package ifneeded tenphasor::topology 0.1 [list source [file join $dir topology.tcl]]
 
 package ifneeded tenphasor 0.1 {
@@ -17,6 +18,7 @@ package ifneeded tenphasor 0.1 {
     package require tenphasor::record
     package require tenphasor::size
     package require tenphasor::spice
+    package require tenphasor::symmetry
     package require tenphasor::topology
     package provide tenphasor 0.1
 }

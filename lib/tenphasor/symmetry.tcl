@@ -1,0 +1,291 @@
+# tenphasor symmetry: capacitance and coupling of the phase nets of an
+# extracted netlist
+
+package require Tcl 8.6
+package require tenphasor::cli
+
+namespace eval ::tenphasor::symmetry {
+    namespace export read_netlist sums differences main
+
+    variable options {
+        netlist {path ""}
+        cell    {value ""}
+    }
+
+    # Accepted endings of a value and their factor to fF. A lone f is femto,
+    # as in SPICE, so 2.1e-15F reads as 2.1e-30 F and not as farads.
+    variable suffixes {
+        "" 1e15  f 1  ff 1  p 1e3  pf 1e3  n 1e6  nf 1e6  u 1e9  uf 1e9  m 1e12  mf 1e12
+    }
+}
+
+# Reads one subckt of a flat extracted netlist. Returns a dict of path,
+# cell, phase (the phase nets in port order), groups (each four nets in
+# phase order) and capacitors (each {line net net fF}, pieces folded).
+proc ::tenphasor::symmetry::read_netlist {path {cell ""}} {
+    variable suffixes
+    if {![file isfile $path]} {
+        return -code error "symmetry: $path: no such file"
+    }
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        return -code error "symmetry: $path: cannot read: $message"
+    }
+
+    # Lines with their continuations
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                return -code error "symmetry: $path line $number: continuation with no line before it: \"$line\""
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+
+    # The subckt
+    set starts {}
+    set names {}
+    set index 0
+    foreach entry $lines {
+        set words [regexp -all -inline {\S+} [lindex $entry 1]]
+        if {[string equal -nocase [lindex $words 0] .subckt]} {
+            lappend names [lindex $words 1]
+            if {$cell eq "" || [string equal -nocase [lindex $words 1] $cell]} {
+                lappend starts $index
+            }
+        }
+        incr index
+    }
+    if {[llength $starts] == 0} {
+        if {$cell eq ""} {
+            return -code error "symmetry: $path: no .subckt"
+        }
+        return -code error "symmetry: $path: no .subckt $cell, only [join $names {, }]"
+    }
+    if {[llength $starts] > 1} {
+        set numbers [lmap start $starts {lindex $lines $start 0}]
+        if {$cell eq ""} {
+            return -code error "symmetry: $path: subckts [join $names {, }] at lines [join $numbers {, }], -cell must pick one"
+        }
+        return -code error "symmetry: $path: .subckt $cell at lines [join $numbers {, }]"
+    }
+    set start [lindex $starts 0]
+    lassign [lindex $lines $start] at header
+    set words [regexp -all -inline {\S+} $header]
+    set name [lindex $words 1]
+    set ports [lrange $words 2 end]
+
+    # Phase nets by name
+    set found [dict create]
+    foreach port $ports {
+        if {[regexp {^(.*\D)(0|1|2|3|90|180|270)$} $port -> prefix suffix]} {
+            dict lappend found $prefix $suffix
+        }
+    }
+    set groups {}
+    dict for {prefix present} $found {
+        if {[lsearch -regexp $present {^(90|180|270)$}] >= 0} {
+            set wanted {0 90 180 270}
+        } else {
+            set wanted {0 1 2 3}
+        }
+        set missing [lmap suffix $wanted {
+            if {$suffix in $present} continue
+            string cat $prefix $suffix
+        }]
+        if {[llength $missing] > 0} {
+            return -code error "symmetry: $path line $at: phase net [join $missing {, }] missing from the ports of $name"
+        }
+        foreach suffix $present {
+            if {$suffix ni $wanted} {
+                return -code error "symmetry: $path line $at: port $prefix$suffix mixes with $prefix[lindex $wanted 1] in the ports of $name"
+            }
+        }
+        lappend groups [lmap suffix $wanted {string cat $prefix $suffix}]
+    }
+    if {[llength $groups] == 0} {
+        return -code error "symmetry: $path line $at: no phase nets in the ports of $name"
+    }
+    set phase [lmap port $ports {
+        if {$port ni [concat {*}$groups]} continue
+        set port
+    }]
+
+    # Capacitors up to .ends
+    set capacitors {}
+    set ended 0
+    foreach entry [lrange $lines $start+1 end] {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".ends"} {
+            set ended 1
+            break
+        }
+        switch -- [string index $first 0] {
+            x - m - r {
+                continue
+            }
+            c {}
+            default {
+                return -code error "symmetry: $path line $number: not a capacitor or device line: \"$line\""
+            }
+        }
+        if {[llength $words] < 4} {
+            return -code error "symmetry: $path line $number: capacitor with fewer than four fields: \"$line\""
+        }
+        set value [lindex $words 3]
+        if {![regexp -nocase {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?)(.*)$} $value -> figure - - suffix]
+                || [scan $figure %g figure] != 1 || abs($figure) == Inf} {
+            return -code error "symmetry: $path line $number: value \"$value\" is not a number: \"$line\""
+        }
+        set suffix [string tolower $suffix]
+        if {![dict exists $suffixes $suffix]} {
+            return -code error "symmetry: $path line $number: value \"$value\" has a unit other than f, p, n, u or m with an optional F: \"$line\""
+        }
+        if {$figure < 0} {
+            return -code error "symmetry: $path line $number: negative value \"$value\": \"$line\""
+        }
+
+        # Resistance extraction splits a net into NET__piece
+        set nets {}
+        foreach net [lrange $words 1 2] {
+            set cut [string first __ $net 1]
+            if {$cut > 0} {
+                set net [string range $net 0 $cut-1]
+            }
+            lappend nets $net
+        }
+        lappend capacitors [list $number {*}$nets [expr {$figure * [dict get $suffixes $suffix]}]]
+    }
+    if {!$ended} {
+        return -code error "symmetry: $path line $at: .subckt $name has no .ends"
+    }
+
+    dict create path $path cell $name phase $phase groups $groups capacitors $capacitors
+}
+
+# Capacitance of each phase net to ground (any net that is not a phase net)
+# and between each pair of phase nets in port order, in fF
+proc ::tenphasor::symmetry::sums {reading} {
+    set phase [dict get $reading phase]
+    set ground [dict create]
+    set coupling [dict create]
+    foreach net $phase {
+        dict set ground $net 0.0
+    }
+    foreach net $phase {
+        foreach other [lrange $phase [lsearch -exact $phase $net]+1 end] {
+            dict set coupling [list $net $other] 0.0
+        }
+    }
+
+    set touched {}
+    foreach capacitor [dict get $reading capacitors] {
+        lassign $capacitor number first second value
+        set ends [lmap net [list $first $second] {expr {$net in $phase}}]
+        if {$ends eq "1 1"} {
+            # A capacitor between two pieces of one net is neither.
+            if {$first eq $second} {
+                continue
+            }
+            if {[lsearch -exact $phase $first] > [lsearch -exact $phase $second]} {
+                lassign [list $second $first] first second
+            }
+            dict set coupling [list $first $second] [expr {[dict get $coupling [list $first $second]] + $value}]
+            lappend touched $first $second
+        } elseif {$ends eq "1 0"} {
+            dict set ground $first [expr {[dict get $ground $first] + $value}]
+            lappend touched $first
+        } elseif {$ends eq "0 1"} {
+            dict set ground $second [expr {[dict get $ground $second] + $value}]
+            lappend touched $second
+        }
+    }
+    foreach net $phase {
+        if {$net ni $touched} {
+            return -code error "symmetry: [dict get $reading path]: no capacitance on $net"
+        }
+    }
+    dict create ground $ground coupling $coupling
+}
+
+# Largest spread of ground capacitance within a group of four, and largest
+# spread of coupling within a class of pairs that the rotation k -> k+1
+# maps onto each other. Returns {cap_diff couple_diff} in fF.
+proc ::tenphasor::symmetry::differences {groups figures} {
+    set ground [dict get $figures ground]
+    set coupling [dict get $figures coupling]
+
+    # Ground capacitance
+    set cap_diff 0.0
+    foreach group $groups {
+        set values [lmap net $group {dict get $ground $net}]
+        set cap_diff [expr {max($cap_diff, [::tcl::mathfunc::max {*}$values] - [::tcl::mathfunc::min {*}$values])}]
+    }
+
+    # Classes of pairs
+    set classes {}
+    foreach group $groups {
+        lappend classes [lmap k {0 1 2 3} {list [lindex $group $k] [lindex $group [expr {($k + 1) % 4}]]}]
+        lappend classes [list [lmap k {0 2} {lindex $group $k}] [lmap k {1 3} {lindex $group $k}]]
+    }
+    set count [llength $groups]
+    for {set one 0} {$one < $count} {incr one} {
+        for {set two [expr {$one + 1}]} {$two < $count} {incr two} {
+            foreach offset {0 1 2 3} {
+                lappend classes [lmap k {0 1 2 3} {
+                    list [lindex $groups $one $k] [lindex $groups $two [expr {($k + $offset) % 4}]]
+                }]
+            }
+        }
+    }
+
+    # Coupling within each class
+    set couple_diff 0.0
+    foreach class $classes {
+        set values [lmap pair $class {
+            if {![dict exists $coupling $pair]} {
+                set pair [lreverse $pair]
+            }
+            dict get $coupling $pair
+        }]
+        set couple_diff [expr {max($couple_diff, [::tcl::mathfunc::max {*}$values] - [::tcl::mathfunc::min {*}$values])}]
+    }
+    list $cap_diff $couple_diff
+}
+
+proc ::tenphasor::symmetry::main {arguments} {
+    variable options
+    set settings [::tenphasor::cli::options symmetry $options $arguments]
+    if {[dict get $settings netlist] eq ""} {
+        ::tenphasor::cli::usage_error "symmetry: -netlist FILE is needed"
+    }
+
+    set reading [read_netlist [dict get $settings netlist] [dict get $settings cell]]
+    set figures [sums $reading]
+    lassign [differences [dict get $reading groups] $figures] cap_diff couple_diff
+
+    dict for {net value} [dict get $figures ground] {
+        puts [format "cap_%s_ff = %.4f" $net $value]
+    }
+    dict for {pair value} [dict get $figures coupling] {
+        puts [format "couple_%s_%s_ff = %.4f" {*}$pair $value]
+    }
+    puts [format "cap_diff_ff = %.4f" $cap_diff]
+    puts [format "couple_diff_ff = %.4f" $couple_diff]
+}
+
+package provide tenphasor::symmetry 0.1

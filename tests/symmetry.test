@@ -1,0 +1,217 @@
+# tenphasor symmetry: phase-net capacitance and coupling of extracted netlists
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set tool [file join $root bin tenphasor]
+set cases [file join $root tests cases]
+set fixtures [file join $root tests fixtures]
+source [file join $root tests helpers.tcl]
+
+# Runs the check, returns {status figures stderr} with the figures as a
+# dict in the order printed
+proc figures {path args} {
+    global tool
+    lassign [run $tool symmetry -netlist $path {*}$args] status out err
+    set found [dict create]
+    foreach line [split [string trimright $out \n] \n] {
+        if {![regexp {^(\w+) = ([0-9]+\.[0-9]{4})$} $line -> name value]} {
+            return [list $status "not a figure line: \"$line\"" $err]
+        }
+        dict set found $name $value
+    }
+    list $status $found $err
+}
+
+# Status, number of stderr lines, and whether stderr matches the pattern
+proc refused {pattern args} {
+    global tool
+    lassign [run $tool symmetry {*}$args] status out err
+    set err [string trimright $err \n]
+    list $status [llength [split $err \n]] [string match "tenphasor: symmetry: $pattern" $err] $out
+}
+
+# The even netlist with some of its text replaced, written as a file
+proc variant {name map} {
+    global cases
+    makeFile [string map $map [slurp [file join $cases symmetry_even.spice]]] $name.spice
+}
+
+proc planted {name line} {
+    variant $name [list .ends "$line\n.ends"]
+}
+
+# Status, the net's own figure and both differences, with the VSS
+# capacitor of one output net of the even netlist moved by change fF
+proc ground_case {net change} {
+    set value [format %.2ff [expr {13.4 + $change}]]
+    set path [variant ground_$net [list "VSS $net 1.34e-14" "VSS $net $value"]]
+    lassign [figures $path] status found err
+    list $status [dict get $found cap_${net}_ff] [dict get $found cap_diff_ff] [dict get $found couple_diff_ff]
+}
+
+# Symmetric case
+test symmetry-1.1 {the even netlist prints every figure in port order and both differences 0} -body {
+    figures [file join $cases symmetry_even.spice]
+} -result {0 {cap_in0_ff 1.9000 cap_in1_ff 1.9000 cap_in2_ff 1.9000 cap_in3_ff 1.9000 cap_out0_ff 19.0000 cap_out1_ff 19.0000 cap_out2_ff 19.0000 cap_out3_ff 19.0000 couple_in0_in1_ff 0.0470 couple_in0_in2_ff 0.0250 couple_in0_in3_ff 0.0470 couple_in0_out0_ff 0.5800 couple_in0_out1_ff 0.1400 couple_in0_out2_ff 0.0000 couple_in0_out3_ff 0.0000 couple_in1_in2_ff 0.0470 couple_in1_in3_ff 0.0250 couple_in1_out0_ff 0.0000 couple_in1_out1_ff 0.5800 couple_in1_out2_ff 0.1400 couple_in1_out3_ff 0.0000 couple_in2_in3_ff 0.0470 couple_in2_out0_ff 0.0000 couple_in2_out1_ff 0.0000 couple_in2_out2_ff 0.5800 couple_in2_out3_ff 0.1400 couple_in3_out0_ff 0.1400 couple_in3_out1_ff 0.0000 couple_in3_out2_ff 0.0000 couple_in3_out3_ff 0.5800 couple_out0_out1_ff 1.9000 couple_out0_out2_ff 3.5000 couple_out0_out3_ff 1.9000 couple_out1_out2_ff 1.9000 couple_out1_out3_ff 3.5000 couple_out2_out3_ff 1.9000 cap_diff_ff 0.0000 couple_diff_ff 0.0000} {}}
+
+# Adjacent pairs (1.9 fF) and opposite pairs (3.5 fF) are separate
+# classes, as are the in-out offsets (0.58 and 0.14 fF), so this must read 0.
+test symmetry-1.2 {classes of different size are not compared with each other} -body {
+    lassign [figures [file join $cases symmetry_even.spice]] status found
+    list $status [dict get $found couple_diff_ff]
+} -result {0 0.0000}
+
+test symmetry-1.3 {out0 split into pieces with continued lines reads the same as the even netlist} -body {
+    lassign [figures [file join $cases symmetry_even.spice]] status even
+    lassign [figures [file join $cases symmetry_pieces.spice]] status pieces
+    list $status [expr {$pieces eq $even}] [dict size $pieces]
+} -result {0 1 38}
+
+test symmetry-1.4 {a generator named by degrees, with an inner net and an input counted as ground} -body {
+    figures [file join $cases symmetry_two_cells.spice] -cell tp_quad_gen
+} -result {0 {cap_lo0_ff 8.8000 cap_lo90_ff 8.6200 cap_lo180_ff 8.5000 cap_lo270_ff 8.5000 couple_lo0_lo90_ff 0.8000 couple_lo0_lo180_ff 1.1000 couple_lo0_lo270_ff 0.8000 couple_lo90_lo180_ff 0.8000 couple_lo90_lo270_ff 1.1000 couple_lo180_lo270_ff 0.8000 cap_diff_ff 0.3000 couple_diff_ff 0.0000} {}}
+
+test symmetry-1.5 {values in every accepted form read alike} -body {
+    lmap value {5.6e-15 5.6E-15 5.6f 5.6F 5.6fF 5.6ff 0.0056p 0.0056pF 5.6e-6n 5.6e-9u 5.6e-12mF +5.6f 5.60f} {
+        lassign [figures [variant form [list "VDD out0 5.6e-15" "VDD out0 $value"]]] status found
+        list $status [dict get $found cap_out0_ff]
+    }
+} -result [lrepeat 13 {0 19.0000}]
+
+# Ground capacitance, the changed net first, inside and last in port order
+test symmetry-2.1 {out0 0.46 fF heavier} -body {
+    ground_case out0 0.46
+} -result {0 19.4600 0.4600 0.0000}
+
+test symmetry-2.2 {out1 0.46 fF heavier} -body {
+    ground_case out1 0.46
+} -result {0 19.4600 0.4600 0.0000}
+
+test symmetry-2.3 {out3 0.44 fF heavier} -body {
+    ground_case out3 0.44
+} -result {0 19.4400 0.4400 0.0000}
+
+test symmetry-2.4 {out0 0.44 fF heavier} -body {
+    ground_case out0 0.44
+} -result {0 19.4400 0.4400 0.0000}
+
+test symmetry-2.5 {out0 0.46 fF lighter} -body {
+    ground_case out0 -0.46
+} -result {0 18.5400 0.4600 0.0000}
+
+test symmetry-2.6 {out3 0.46 fF lighter} -body {
+    ground_case out3 -0.46
+} -result {0 18.5400 0.4600 0.0000}
+
+# Coupling
+test symmetry-3.1 {1 fF more between out0 and out2 moves the coupling and not the ground capacitance} -body {
+    lassign [figures [planted couple_0_2 "Cplant out0 out2 1e-15"]] status found
+    list $status [dict get $found couple_out0_out2_ff] [dict get $found couple_diff_ff] [dict get $found cap_diff_ff]
+} -result {0 4.5000 1.0000 0.0000}
+
+test symmetry-3.2 {a larger first adjacent pair, out0 to out1} -body {
+    lassign [figures [planted couple_0_1 "Cplant out0 out1 0.3f"]] status found
+    list $status [dict get $found couple_out0_out1_ff] [dict get $found couple_diff_ff] [dict get $found cap_diff_ff]
+} -result {0 2.2000 0.3000 0.0000}
+
+test symmetry-3.3 {a larger last adjacent pair, written out3 to out0} -body {
+    lassign [figures [planted couple_3_0 "Cplant out3 out0 0.3f"]] status found
+    list $status [dict get $found couple_out0_out3_ff] [dict get $found couple_diff_ff] [dict get $found cap_diff_ff]
+} -result {0 2.2000 0.3000 0.0000}
+
+test symmetry-3.4 {a smaller last adjacent pair} -body {
+    lassign [figures [variant couple_3_0_small {"out0 out3 1.9e-15" "out0 out3 1.75e-15"}]] status found
+    list $status [dict get $found couple_out0_out3_ff] [dict get $found couple_diff_ff]
+} -result {0 1.7500 0.1500}
+
+test symmetry-3.5 {one pair of the in to out class at offset 1 larger} -body {
+    lassign [figures [planted couple_in3_out0 "Cplant in3 out0 0.2f"]] status found
+    list $status [dict get $found couple_in3_out0_ff] [dict get $found couple_diff_ff]
+} -result {0 0.3400 0.2000}
+
+# Refusals
+test symmetry-4.1 {a phase net missing from the ports} -body {
+    refused {*symmetry_missing_port.spice line 2: phase net out3 missing from the ports of tp_quad_corrector} \
+        -netlist [file join $cases symmetry_missing_port.spice]
+} -result {1 1 1 {}}
+
+test symmetry-4.2 {a phase net with no capacitor} -body {
+    refused {*symmetry_no_cap.spice: no capacitance on out3} -netlist [file join $cases symmetry_no_cap.spice]
+} -result {1 1 1 {}}
+
+test symmetry-4.3 {a capacitor line with three fields} -body {
+    refused {*symmetry_garbled.spice line 8: *"Cw6 VDD out15.6e-15"} -netlist [file join $cases symmetry_garbled.spice]
+} -result {1 1 1 {}}
+
+test symmetry-4.4 {values with a unit the reader does not know} -body {
+    lmap value {2.1zF 2.1meg 2.1x 2.1e 2.1fFF} {
+        refused "*line 11: value \"$value\" has a unit *" -netlist [variant unit [list "VDD out0 5.6e-15" "VDD out0 $value"]]
+    }
+} -result [lrepeat 5 {1 1 1 {}}]
+
+test symmetry-4.5 {values that are not numbers} -body {
+    lmap value {abc f .e-15 1e999} {
+        refused "*line 11: value \"$value\" is not a number*" -netlist [variant word [list "VDD out0 5.6e-15" "VDD out0 $value"]]
+    }
+} -result [lrepeat 4 {1 1 1 {}}]
+
+test symmetry-4.6 {a negative value} -body {
+    refused {*line 11: negative value "-5.6e-15"*} -netlist [variant negative {"VDD out0 5.6e-15" "VDD out0 -5.6e-15"}]
+} -result {1 1 1 {}}
+
+test symmetry-4.7 {a line that is neither a capacitor nor a device} -body {
+    refused {*line 11: not a capacitor or device line: "L1 VDD out0 1n"} -netlist [variant inductor {"Cw5 VDD out0 5.6e-15" "L1 VDD out0 1n"}]
+} -result {1 1 1 {}}
+
+test symmetry-4.8 {no such file} -body {
+    refused {*absent.spice: no such file} -netlist [file join [temporaryDirectory] absent.spice]
+} -result {1 1 1 {}}
+
+test symmetry-4.9 {two subckts and no -cell} -body {
+    refused {*: subckts tp_out_stage, tp_quad_gen at lines 2, 7, -cell must pick one} \
+        -netlist [file join $cases symmetry_two_cells.spice]
+} -result {1 1 1 {}}
+
+test symmetry-4.10 {-cell names no subckt of the file} -body {
+    refused {*: no .subckt tp_absent, *} -netlist [file join $cases symmetry_two_cells.spice] -cell tp_absent
+} -result {1 1 1 {}}
+
+test symmetry-4.11 {a subckt without phase nets} -body {
+    refused {*line 2: no phase nets in the ports of tp_out_stage} \
+        -netlist [file join $cases symmetry_two_cells.spice] -cell tp_out_stage
+} -result {1 1 1 {}}
+
+test symmetry-4.12 {a subckt without .ends} -body {
+    refused {*line 2: .subckt tp_quad_corrector has no .ends} -netlist [variant open {".ends tp_quad_corrector" ""}]
+} -result {1 1 1 {}}
+
+test symmetry-4.13 {no -netlist, and an unknown option, are usage errors} -body {
+    list [refused {-netlist FILE is needed}] \
+        [refused {unknown option "-limit"} -netlist [file join $cases symmetry_even.spice] -limit 0.45]
+} -result {{2 1 1 {}} {2 1 1 {}}}
+
+# First corrector layout, extracted
+set first [file join $fixtures tp_quad_corrector_first_layout.spice]
+
+test symmetry-5.1 {out0 to ground and to out2 against the capacitors of the file} -body {
+    lassign [figures $first] status found
+    list $status \
+        [expr {[dict get $found cap_out0_ff] eq [format %.4f [expr {5.60422 + 13.4399}]]}] \
+        [expr {[dict get $found couple_out0_out2_ff] eq [format %.4f 5.20887]}]
+} -result {0 1 1}
+
+# By hand from the file, in fF:
+#   ground: out0 5.60422 + 13.4399 = 19.04412, out1 4.63567 + 12.9987 = 17.63437,
+#   out2 5.57486 + 13.4924 = 19.06726, out3 4.63426 + 12.9518 = 17.58606,
+#   so out2 - out3 = 1.48120; in0 and in2 1.93411, in1 2.92298, in3 2.92300,
+#   so in3 - in0 = 0.98889
+#   out opposite pairs 5.20887 - 3.52665 = 1.68222, out adjacent pairs
+#   1.98433 - 1.33378 = 0.65055, in to out at offset 3 0.13967 - 0 = 0.13967
+test symmetry-5.2 {both differences of the first corrector layout} -body {
+    lassign [figures $first] status found
+    list $status [dict get $found cap_diff_ff] [dict get $found couple_diff_ff]
+} -result {0 1.4812 1.6822}
+
+cleanupTests

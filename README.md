@@ -54,6 +54,7 @@ prints after each run.
 | `tenphasor size -emit [-out DIR] [-record FILE]` | writes the netlists from the record |
 | `tenphasor layout [-out DIR] [-record FILE]` | draws every cell in Magic into `build/` |
 | `tenphasor bench [-bench phase] [-corner tt,...] [-vdd 1.8] [-temp 27] [-f 860e6,...] [-param "name=v,... ..."] [-mc N] [-seed 1] [-sweep] [-jobs N] [-points N] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, or the output-stage bench, at one point, a Monte Carlo or a sweep |
+| `tenphasor symmetry -netlist FILE [-cell NAME]` | capacitance of the phase nets of an extracted netlist to ground and to each other, and its spread |
 | `tenphasor char -type L -w 1.0 [-wp 2.0] -l 0.15 [-cload 21f] [-corner ss] [-vdd 1.62] [-temp 125]` | gain, corner frequency and trip point of one inverter, checked against the hand calculation |
 | `tenphasor char -corrector [-corner tt]` | free-running frequency of one committed corrector |
 | `tenphasor char -sweep [-jobs N] [-record NAME]` | both inverter types of the record and the corrector at every locked corner |
@@ -506,3 +507,47 @@ its pads are 0.32 um high, centred 4.285 um above the VSS edge.
 | `out` | 4.625 to 5.305 |
 | `VSS` | rail, 0 to 0.30 um high |
 | `VDD` | rail, the top 0.30 um |
+
+### Phase-net symmetry
+
+`tenphasor symmetry` reads a flat netlist extracted by Magic through signoff
+(`signoff extract signoff/quad_gen.toml tp_quad_corrector` writes
+`build/extracted/tp_quad_corrector.spice`) and compares the capacitance of
+the phase nets. The phase nets are the ports that form a group of four, a
+prefix followed by 0 to 3 (`in0` to `in3`, `out0` to `out3`) or by 0, 90,
+180 and 270 (`lo0` to `lo270`). `-cell` picks the subckt when the file holds
+more than one. The pieces `NET__n` of a net split by resistance extraction
+are counted as NET. For every phase net the command prints the capacitance
+to ground, which is every capacitor to a net that is not a phase net
+(the supplies, inner nets and other inputs), and for every pair of phase
+nets the capacitance between them, all in fF.
+
+A four-phase ring must look the same after the rotation k -> k+1, so the
+pairs that the rotation maps onto each other form a class, and the pairs of
+one class must couple alike. Within a group the adjacent pairs (0-1, 1-2,
+2-3 and 3-0) form one class and the opposite pairs (0-2 and 1-3) another.
+Between two groups the pairs (in k, out k+d) form one class for each offset
+d from 0 to 3. Adjacent and opposite pairs are never compared.
+`cap_diff_ff` is the largest spread (greatest minus least) of the ground
+capacitance within a group, and `couple_diff_ff` the largest spread of the
+coupling within a class.
+
+| figure | meaning |
+| --- | --- |
+| `cap_NET_ff` | capacitance of a phase net to ground, in port order |
+| `couple_A_B_ff` | capacitance between two phase nets, 0 where no capacitor joins them |
+| `cap_diff_ff` | largest spread of ground capacitance within a group |
+| `couple_diff_ff` | largest spread of coupling within a class of pairs |
+
+The command judges no limit and exits 0 whenever it has measured. A value
+is a number with an optional scale letter (f, p, n, u or m) and an optional
+F, and a lone F is femto, as in SPICE. A missing file, a line it cannot
+read, any other unit, a negative value, a group with a member missing from
+the ports, or a phase net without a capacitor stops it with one line and
+exit status 1.
+
+The first corrector layout (`tests/fixtures/tp_quad_corrector_first_layout.spice`)
+puts 19.04 and 19.07 fF on out0 and out2 against 17.63 and 17.59 fF on out1
+and out3, so `cap_diff_ff` reads 1.4812. Its opposite pairs couple with
+5.21 fF (out0-out2) and 3.53 fF (out1-out3), and `couple_diff_ff` reads
+1.6822.
