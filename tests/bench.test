@@ -379,6 +379,159 @@ test bench-8.1 {two commands started together each finish with the figures of th
     file delete -force $project [file join [temporaryDirectory] pwl_deck]
 } -result {1 1 3 0 1}
 
+# The PWL project with the layout sources, the sign-off configuration and a
+# GDS written after them, and a folder for a signoff stub
+proc extracted_project {} {
+    global root
+    uplevel #0 [list source [file join $root tests cases phase_waves.tcl]]
+    set project [pwl_project]
+    file delete -force [file join [temporaryDirectory] pwl_deck]
+    foreach folder {design layout build/gds stub} {
+        file mkdir [file join $project $folder]
+    }
+    file copy [file join $root design quad_gen.tcl] [file join $project design]
+    foreach path [glob -directory [file join $root layout] *.tcl] {
+        file copy $path [file join $project layout]
+    }
+    file copy [file join $root signoff quad_gen.toml] [file join $project signoff]
+    set gds [file join $project build gds tp_quad_corrector.gds]
+    close [open $gds w]
+    file mtime $gds [expr {[clock seconds] + 60}]
+    return $project
+}
+
+proc stub {project body} {
+    set path [file join $project stub signoff]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh\n$body"
+    close $channel
+    file attributes $path -permissions 0755
+    return [file dirname $path]
+}
+
+# The tool in the project with the given PATH, as {status stdout}, and
+# whether any run folder was made
+proc extracted_bench {project path args} {
+    global env
+    set saved $env(PATH)
+    set env(PATH) $path
+    try {
+        lassign [lindex [together $project [list [list bench -extracted {*}$args]]] 0] status out
+    } finally {
+        set env(PATH) $saved
+    }
+    set runs [glob -nocomplain -directory [file join $project build runs phase] */tt_*]
+    list $status [string trim $out] [llength $runs]
+}
+
+test bench-9.1 {-extracted without a GDS fails before any run and names make layout} -setup {
+    set project [extracted_project]
+    file delete [file join $project build gds tp_quad_corrector.gds]
+} -body {
+    extracted_bench $project $env(PATH) -corner tt -f 860e6
+} -cleanup {
+    file delete -force $project
+} -result {1 {tenphasor: bench: no layout build/gds/tp_quad_corrector.gds, run make layout} 0}
+
+test bench-9.2 {-extracted with a layout source newer than the GDS fails} -setup {
+    set project [extracted_project]
+    foreach path [glob -directory [file join $project layout] *.tcl] {
+        file mtime $path 1000000000
+    }
+    file mtime [file join $project design quad_gen.tcl] 1000000000
+    file mtime [file join $project build gds tp_quad_corrector.gds] 1000000100
+    file mtime [file join $project layout corrector.tcl] 1000000200
+} -body {
+    extracted_bench $project $env(PATH) -corner tt -f 860e6
+} -cleanup {
+    file delete -force $project
+} -result {1 {tenphasor: bench: build/gds/tp_quad_corrector.gds is older than layout/corrector.tcl, run make layout} 0}
+
+test bench-9.3 {-extracted without signoff on PATH fails} -setup {
+    set project [extracted_project]
+    set bare [file join $project bare]
+    file mkdir $bare
+    file link -symbolic [file join $bare tclsh] [info nameofexecutable]
+} -body {
+    extracted_bench $project $bare -corner tt -f 860e6
+} -cleanup {
+    file delete -force $project
+} -result {1 {tenphasor: bench: signoff is not on PATH} 0}
+
+test bench-9.4 {a failing extraction fails with its last line, and one that writes nothing fails too} -setup {
+    set project [extracted_project]
+} -body {
+    set found {}
+    stub $project {echo "reading signoff/quad_gen.toml"; echo "error: no cell tp_quad_corrector"; exit 1}
+    lappend found [extracted_bench $project [file join $project stub]:$env(PATH) -corner tt -f 860e6]
+    stub $project {echo "extracted nothing"}
+    lappend found [extracted_bench $project [file join $project stub]:$env(PATH) -corner tt -f 860e6]
+} -cleanup {
+    file delete -force $project
+} -match glob -result {{1 {tenphasor: bench: signoff extract exited with 1: error: no cell tp_quad_corrector} 0} {1 {tenphasor: bench: signoff extract wrote no */build/runs/phase/*/extracted/tp_quad_corrector.spice: extracted nothing} 0}}
+
+test bench-9.5 {the output-stage bench refuses -extracted} -body {
+    refused {-extracted takes the correctors from their layout*} -extracted -bench out_stage
+} -result {2 1 1 {}}
+
+# A signoff stub that stands in for the extraction. It notes its arguments
+# and writes a corrector with the schematic's ports to the --to folder, so
+# the runs need no Magic.
+proc extraction_stub {project} {
+    stub $project {
+        echo "$*" >>"$(dirname "$0")/calls"
+        while [ $# -gt 0 ]; do
+            [ "$1" = --to ] && to=$2
+            shift
+        done
+        mkdir -p "$to"
+        printf '%s\n' '* tp_quad_corrector, extracted' \
+            '.subckt tp_quad_corrector in0 in1 in2 in3 out0 out1 out2 out3 VDD VSS' \
+            'C0 out0 VSS 1f' '.ends' >"$to/tp_quad_corrector.spice"
+        echo "wrote $to/tp_quad_corrector.spice"
+    }
+}
+
+test bench-9.6 {an -extracted run includes the corrector extracted into its command folder} -setup {
+    set project [extracted_project]
+    extraction_stub $project
+} -body {
+    lassign [extracted_bench $project [file join $project stub]:$env(PATH) \
+        -corner tt -f 860e6 -points 100] status out runs
+    set figures [::tenphasor::spice::figures $out]
+    set folders [glob -directory [file join $project build runs phase] *]
+    set deck [slurp [file join [lindex $folders 0] tt_860mhz run.sp]]
+    set extracted [file join [lindex $folders 0] extracted tp_quad_corrector.spice]
+    set calls [slurp [file join $project stub calls]]
+    list $status [dict exists $figures err_90_deg] [llength $folders] \
+        [expr {[string first ".include $extracted\n" $deck] >= 0}] \
+        [string first cells/tp_quad_corrector.spice $deck] \
+        [expr {[string first cells/tp_quad_gen.spice $deck] >= 0}] \
+        [regexp {^extract signoff/quad_gen.toml tp_quad_corrector --out \S+ --to \S+\n$} $calls]
+} -cleanup {
+    file delete -force $project
+} -result {0 1 1 1 -1 1 1}
+
+test bench-9.7 {a Monte Carlo extracts once and every sample takes the extracted corrector} -setup {
+    set project [extracted_project]
+    extraction_stub $project
+} -body {
+    lassign [extracted_bench $project [file join $project stub]:$env(PATH) \
+        -corner tt -f 860e6 -points 100 -mc 2] status out runs
+    set figures [::tenphasor::spice::figures $out]
+    set folder [lindex [glob -directory [file join $project build runs phase] *] 0]
+    set extracted [file join $folder extracted tp_quad_corrector.spice]
+    set taken {}
+    foreach deck [lsort [glob -directory $folder */run.sp]] {
+        lappend taken [file tail [file dirname $deck]] \
+            [expr {[string first ".include $extracted\n" [slurp $deck]] >= 0}]
+    }
+    list $status [dict exists $figures err_90_deg_sigma] $runs $taken \
+        [llength [split [string trim [slurp [file join $project stub calls]]] \n]]
+} -cleanup {
+    file delete -force $project
+} -result {0 1 2 {tt_860mhz_sample_1 1 tt_860mhz_sample_2 1} 1}
+
 # One whole run of the schematic generator
 test bench-4.1 {tt, 860 MHz prints every figure once and exits 0} -body {
     lassign [run $tool bench -corner tt -f 860e6] status out err

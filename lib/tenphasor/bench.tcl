@@ -10,6 +10,7 @@ namespace eval ::tenphasor::bench {
     variable benches {phase out_stage}
     variable post benches/sinefit.py
     variable limits signoff/quad_gen.limits.toml
+    variable config signoff/quad_gen.toml
     variable cells {tp_inv_l tp_inv_s tp_inv_c tp_quad_corrector tp_out_stage tp_quad_gen}
 
     # Figures in print order, with the sense of their worst
@@ -37,19 +38,20 @@ namespace eval ::tenphasor::bench {
     }
 
     variable spec {
-        bench  {value phase}
-        param  {value ""}
-        corner {value ""}
-        vdd    {value ""}
-        temp   {value ""}
-        f      {value ""}
-        mc     {value 0}
-        seed   {value 1}
-        sweep  {flag}
-        jobs   {value ""}
-        points {value ""}
-        record {value ""}
-        keep   {path ""}
+        bench     {value phase}
+        param     {value ""}
+        corner    {value ""}
+        vdd       {value ""}
+        temp      {value ""}
+        f         {value ""}
+        mc        {value 0}
+        seed      {value 1}
+        sweep     {flag}
+        extracted {flag}
+        jobs      {value ""}
+        points    {value ""}
+        record    {value ""}
+        keep      {path ""}
     }
 }
 
@@ -104,6 +106,9 @@ proc ::tenphasor::bench::Options {arguments} {
         $usage "bench: unknown bench \"$bench\", expected one of [join $benches {, }]"
     }
     set sets [Parameters $param]
+    if {$extracted && $bench eq "out_stage"} {
+        $usage "bench: -extracted takes the correctors from their layout, and the out_stage bench holds no corrector"
+    }
 
     # Corners
     set locked [::tenphasor::spice::corners $limits]
@@ -178,7 +183,8 @@ proc ::tenphasor::bench::Options {arguments} {
         $usage "bench: -keep writes the waveforms of one run, and this asks for [llength $points_list]"
     }
     return [dict create runs $points_list jobs $jobs points $points record $record \
-        keep $keep mc $mc bench $bench names [dict keys [lindex $sets 0]]]
+        keep $keep mc $mc bench $bench names [dict keys [lindex $sets 0]] \
+        extracted $extracted]
 }
 
 # Deck parameters from "name=value,value name=value", as every combination.
@@ -224,13 +230,77 @@ proc ::tenphasor::bench::Label {name frequency seed {values {}}} {
     return $label
 }
 
-proc ::tenphasor::bench::Netlists {} {
+proc ::tenphasor::bench::Correctors {} {
     variable cells
-    lmap cell $cells {file join cells $cell.spice}
+    lsearch -all -inline -glob $cells tp_quad_corrector*
+}
+
+# Netlists of the cells, the correctors taken from a folder of extracted
+# netlists when one is given
+proc ::tenphasor::bench::Netlists {{extracted ""}} {
+    variable cells
+    set correctors [Correctors]
+    lmap cell $cells {
+        if {$extracted ne "" && $cell in $correctors} {
+            file join $extracted $cell.spice
+        } else {
+            file join cells $cell.spice
+        }
+    }
+}
+
+# Extracts the correctors from their GDS into the command's folder, and
+# returns the folder of their netlists
+proc ::tenphasor::bench::Extract {base} {
+    variable config
+    set correctors [Correctors]
+
+    # Layout present and newer than its sources
+    set sources [list design/quad_gen.tcl {*}[lsort [glob -nocomplain layout/*.tcl]]]
+    foreach cell $correctors {
+        set gds [file join build gds $cell.gds]
+        if {![file isfile $gds]} {
+            return -code error "bench: no layout $gds, run make layout"
+        }
+        foreach source $sources {
+            if {[file mtime $gds] < [file mtime $source]} {
+                return -code error "bench: $gds is older than $source, run make layout"
+            }
+        }
+    }
+    if {[auto_execok signoff] eq ""} {
+        return -code error "bench: signoff is not on PATH"
+    }
+
+    # signoff empties its --out folder, so the logs get one of their own.
+    set folder [file normalize [file join $base extracted]]
+    set logs [file normalize [file join $base extract]]
+    set log [file join $base extract.log]
+    set status 0
+    if {[catch {exec signoff extract $config {*}$correctors --out $logs --to $folder >& $log} \
+            message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -code error "bench: signoff extract did not run: $message"
+        }
+        set status [lindex $code 2]
+    }
+    set lines [lsearch -all -inline -not [split [::tenphasor::spice::Slurp $log] \n] {}]
+    set last [expr {[llength $lines] ? [string trim [lindex $lines end]] : "no output"}]
+    if {$status != 0} {
+        return -code error "bench: signoff extract exited with $status: $last"
+    }
+    foreach cell $correctors {
+        set path [file join $folder $cell.spice]
+        if {![file isfile $path]} {
+            return -code error "bench: signoff extract wrote no $path: $last"
+        }
+    }
+    return $folder
 }
 
 # Folder, deck and job script of one run
-proc ::tenphasor::bench::Prepare {base bench run points} {
+proc ::tenphasor::bench::Prepare {base bench run points extracted} {
     variable post
     lassign $run name corner frequency seed values
     set folder [file join $base [Label $name $frequency $seed $values]]
@@ -250,7 +320,7 @@ proc ::tenphasor::bench::Prepare {base bench run points} {
         dict set parameters npp $points
     }
     ::tenphasor::spice::write_deck $folder $title \
-        [::tenphasor::spice::header $corner $seed] [Netlists] [Deck $bench] \
+        [::tenphasor::spice::header $corner $seed] [Netlists $extracted] [Deck $bench] \
         [dict merge $parameters $values]
 
     set root [::tenphasor::spice::quote [pwd]]
@@ -443,14 +513,18 @@ proc ::tenphasor::bench::main {arguments} {
     dict with settings {}
     set figures [Figures $bench]
 
-    # Run folders and job scripts
+    # Extraction, run folders and job scripts
     variable post
-    foreach path [list [Deck $bench] $post {*}[Netlists]] {
+    set base [::tenphasor::spice::command_folder $bench]
+    set netlists ""
+    if {$extracted} {
+        set netlists [Extract $base]
+    }
+    foreach path [list [Deck $bench] $post {*}[Netlists $netlists]] {
         if {![file readable $path]} {
             return -code error "bench: cannot read $path"
         }
     }
-    set base [::tenphasor::spice::command_folder $bench]
     array unset State
     set State(bench) $bench
     set State(prepared) [dict create]
@@ -461,7 +535,7 @@ proc ::tenphasor::bench::main {arguments} {
     set order {}
     set key 0
     foreach run $runs {
-        lassign [Prepare $base $bench $run $points] folder script
+        lassign [Prepare $base $bench $run $points $netlists] folder script
         dict set State(prepared) $key [list $folder $script $run]
         lappend scripts $key $script
         lappend order [list $key $run]

@@ -53,11 +53,11 @@ prints after each run.
 | `tenphasor model [-ab 3.4] [-G 10] [-a A] [-stages 1:6] [-fratio 1.0:4.0:0.05]` | phase error of the linear corrector model against f/fc |
 | `tenphasor size -emit [-out DIR] [-record FILE]` | writes the netlists from the record |
 | `tenphasor layout [-out DIR] [-record FILE]` | draws every cell in Magic into `build/` |
-| `tenphasor bench [-bench phase] [-corner tt,...] [-vdd 1.8] [-temp 27] [-f 860e6,...] [-param "name=v,... ..."] [-mc N] [-seed 1] [-sweep] [-jobs N] [-points N] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, or the output-stage bench, at one point, a Monte Carlo or a sweep |
+| `tenphasor bench [-bench phase] [-corner tt,...] [-vdd 1.8] [-temp 27] [-f 860e6,...] [-param "name=v,... ..."] [-mc N] [-seed 1] [-sweep] [-extracted] [-jobs N] [-points N] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, or with `-extracted` on the generator with its correctors extracted from their layout, or the output-stage bench, at one point, a Monte Carlo or a sweep |
 | `tenphasor char -type L -w 1.0 [-wp 2.0] -l 0.15 [-cload 21f] [-corner ss] [-vdd 1.62] [-temp 125]` | gain, corner frequency and trip point of one inverter, checked against the hand calculation |
 | `tenphasor char -corrector [-corner tt]` | free-running frequency of one committed corrector |
 | `tenphasor char -sweep [-jobs N] [-record NAME]` | both inverter types of the record and the corrector at every locked corner |
-| `size` (search), `bench -extracted`, `drc`, `lvs`, `pex`, `sheet` | not built yet |
+| `size` (search), `drc`, `lvs`, `pex`, `sheet` | not built yet |
 
 A bad option, range or record stops with one line and exit status 2 before
 anything runs.
@@ -357,6 +357,49 @@ mismatch differently, and the stages' own share is given below. At ff,
 1.98 V, -40 C and 423 MHz, 0.9 times the lower band edge, the cascade without
 the stages locks with 1.89 degrees of error
 (`runs/phase_l1_ff_1v98_m40c_423mhz.csv`).
+
+### Extracted correctors
+
+The generator is not drawn yet, but its correctors are. `-extracted` runs
+the phase bench with every corrector of the bench's cell list
+(`tp_quad_corrector` and any later `tp_quad_corrector*`) taken from its
+layout, and with the inverters, the output stages and `tp_quad_gen` from
+their schematics. The command extracts once before any run starts, with
+`signoff extract signoff/quad_gen.toml tp_quad_corrector`, into its own
+folder (`build/runs/phase/PID/extracted/`, with the logs in `extract/` and
+`extract.log` beside it), and every run's deck includes that netlist in
+place of `cells/tp_quad_corrector.spice`. The extracted cell is flat and keeps
+Magic's wiring capacitances as they are. Nothing is lumped by hand.
+
+The command stops with one line and exit status 1, before any run, if
+`build/gds/tp_quad_corrector.gds` is missing or older than
+`design/quad_gen.tcl` or any `layout/*.tcl` (run `make layout` first), if
+`signoff` is not on `PATH`, or if `signoff extract` fails or writes no
+netlist, in which case its last line is passed on. It never falls back to
+the schematic. `-extracted` works with `-sweep`, `-mc`, `-param` and
+`-record`, whose CSV heading carries the command line and so shows the flag.
+The output-stage bench holds no corrector, so `-bench out_stage -extracted`
+is refused as a usage error.
+
+At tt and 860 MHz, where the schematic locks, the generator with the
+extracted correctors does not, and at ss 1.62 V 125 C neither does. These
+are single runs of `tenphasor bench -corner tt -f 860e6` and
+`-corner ss_1v62_125c -f 860e6`, each with and without `-extracted`, after
+`make cells layout`:
+
+| figure | tt, schematic | tt, extracted | ss 1.62 V 125 C, schematic | ss 1.62 V 125 C, extracted |
+| --- | --- | --- | --- | --- |
+| `err_max_deg` | 0.1297 | 179.97 | 63.49 | 172.74 |
+| `period_err_ppm` | 0.63 | 1000310 (lo90 at half rate) | 333333 | 3000000 |
+| duty (percent) | 50.94 to 50.94 | 49.82 to 51.10 | 50.33 to 52.21 | 50.50 to 50.54 |
+| `swing_min_pct` | 98.36 | 99.91 | 96.75 | 99.92 |
+| `power_mw` | 8.670 | 8.166 | 5.148 | 4.626 |
+| `spread_deg` | 0.0031 | 0.133 | 120.4 | 0.139 |
+
+The extraction adds 17.6 to 19.0 fF of wiring capacitance to each corrector
+output (`signoff/pending`). At tt lo90 settles at half the input rate, so the
+sine fit prints no figures there. These runs do not show which corrector of
+the cascade loses the lock first.
 
 ## Output stage
 
