@@ -25,7 +25,7 @@ proc ::tplayout::row_geometry {wn_max wp_max} {
     return [dict create width $width center $center height $height \
         yn0 $yn0 pcy0 $pcy0 yp0 $yp0 pin_y $pin_y pad_lo $pad_lo pad_hi $pad_hi \
         in_pad {0.06 0.74} out_pad [list [expr {$center + 0.14}] [expr {$center + 0.45}]] \
-        in_upper 0.20 in_lower 0.60 out_lane [expr {$center + 0.295}]]
+        in_upper 0.20 in_lower 0.61 out_lane [expr {$center + 0.295}]]
 }
 
 proc ::tplayout::ongrid {value} {
