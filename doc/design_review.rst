@@ -26,7 +26,7 @@ The plan of ``tp_quad_gen`` was reviewed before any design work by reviewers who
      - We put 1 fF between neighbouring tracks in each of ten stages. Ordered ``S t0 t1 t3 t2 S`` the tracks gave -0.75 degrees, ordered ``S t1 t0 t2 t3 S`` they gave -4.84 degrees (beyond the 3 degree limit), and the same 1 fF to ground gave -1.40. All four nets kept the same total capacitance, so a check on total capacitance sees 0 percent.
      - high
      - Every pair of phase tracks is separated by a grounded shield. Our symmetry check limits the coupling between phase nets as well as the spread of their capacitance.
-     - ``layout/corrector.tcl`` runs the four metal-3 phase tracks with a grounded shield between every pair and on both outer sides. The symmetry check on the extracted netlist (first tried on a case netlist with a planted 1 fF coupling) and the phase bench on the extracted corrector come in the generator layout step (not built yet).
+     - ``layout/corrector.tcl`` separates the tracks of different phases by grounded shields, with shields on both outer sides. ``tenphasor symmetry`` reads the extracted corrector in every ``signoff run`` and the rows ``phase_net_cap_diff`` and ``phase_net_coupling_diff`` hold the spread of ground capacitance and of coupling within each class of pairs at 0.45 fF. ``symmetry-3.1`` in ``tests/symmetry.test`` plants 1 fF between out0 and out2 alone and reads a coupling spread of 1.0000 fF with no spread of ground capacitance. The generator layout, where the order of the tracks into the output stages counts, is not drawn yet.
    * - O4
      - Locked outputs print ``period_err_ppm`` values from 0.0013 to 0.0099, which the unit check of signoff treats as figures that have lost their prefix. The ``locked`` row would then fail at each grid point.
      - medium
@@ -125,6 +125,16 @@ Third review
      - high
      - The output stage keeps rising-edge timing, which is exact when both pairs have the same duty, after four pulse-centre stages failed on split pairs in exploration. The sizing study removes the split in the cascade, with the stage in its bench.
      - The output-stage bench ``benches/out_stage.sp`` with its rows ``out_stage_*`` in every ``signoff run``. With equal pairs the stages read at most 0.0011 degrees at their six corners and both band edges, and with 1-point and 10-point splits they read 1.776 to 1.809 and 17.76 to 17.98 degrees against 1.8 and 18 degrees worked out from the PWL edges (``runs/out_stage_equal.csv``, ``runs/out_stage_split.csv``). On the start record the grid with the stages shows the case itself, 22.6 degrees at ff, 1.98 V, -40 C and 470 MHz and 16.3 and 8.7 degrees at sf and tt, 1.98 V, -40 C (``runs/phase_grid_schematic.csv``). The pair-duty screen of the sizing study comes in that step (not built yet).
+   * - T2
+     - The first corrector extraction put 17.6 to 19.0 fF of wiring on each output. With wiring lumped on every node at ss, 1.62 V, 125 C and 860 MHz, the first stage of the start record ran at 853 MHz with 6 fF, 595 MHz with 9 fF, 483 MHz with 12 fF and at half the input rate with 15 fF, and later stages fed with clean quadrature lost lock between 12 and 14.5 fF. The 10 percent frequency margin of the lock screen is far smaller than the 40 percent of node capacitance that the wiring adds.
+     - high
+     - Every sizing is judged with its wiring, on the correctors extracted from their layout, and the first stage's injection and ring are searched again within the power.
+     - ``tenphasor bench -extracted`` runs the phase bench with the correctors extracted by signoff into the command's own folder, and ``bench-9.1`` to ``bench-9.7`` in ``tests/bench.test`` refuse a missing or stale layout and a failed extraction. The start record locks at 67 of the 69 grid points on the schematic (``runs/phase_grid_schematic.csv``) and at 31 with its extracted correctors, which put 19.4 to 19.9 fF of wiring on each node (``runs/phase_grid_extracted.csv``). It loses lock at every corner but ff, 1.98 V, -40 C, mostly at 665 and 860 MHz, also at tt, 1.8 V, 27 C and 860 MHz (half rate on lo90), and at ss, 1.62 V at 470 MHz. A sizing that locks with its wiring is the subject of the sizing study (not built yet).
+   * - T3
+     - The first corrector layout put both phases' injection units at the start of each row, so out0 and out2 ran further than out1 and out3, and in1 and in3 further than in0 and in2. Its extraction gave 19.04 and 19.07 fF on out0 and out2 against 17.63 and 17.59 fF, and 5.21 fF between out0 and out2 against 3.53 fF between out1 and out3, which gave -2.55 degrees at tt in the third review's simulation, about 0.65 degrees per fF.
+     - medium
+     - Every phase has a boundary track, which carries its input over the injection units and its output after them, and an inner track beside it for the injection outputs, so all four inputs have one length and all four outputs another. The order of the set-A and set-B units and the places of the tracks were chosen on the extracted symmetry figures. ``tenphasor symmetry`` measures the spread of ground capacitance within the inputs and within the outputs, and the spread of coupling within each class of pairs that the phase rotation maps onto each other, against 0.45 fF each, so that the implied error stays under 0.3 degrees.
+     - The rows ``phase_net_cap_diff`` and ``phase_net_coupling_diff`` in every ``signoff run``, on the netlist that signoff extracts. The corrector reads 0.3032 and 0.3155 fF, with 16.75 to 16.98 fF on the outputs and 2.95 against 2.68 fF on the opposite pairs (README, "Layout"). ``tests/symmetry.test`` covers 0.46 and 0.44 fF on different nets in both directions, a planted coupling, a missing net, a garbled line and unknown units, and compares the figures of the first layout's extraction (``tests/fixtures/tp_quad_corrector_first_layout.spice``) with a hand sum. ``layout-3.1`` to ``layout-3.3`` in ``tests/layout.test`` check the unit order. The phase bench on the extracted correctors is in T2.
    * - T4
      - The CI budget assumed 16 s a run for six schematic stages, but the exploratory runs took 47 to 56 s for 30 to 40 periods at 200 points a period. With 46 grid runs, 30 samples and 3 stretch runs on two cores and then 46 ``narrow_set_a`` runs on one core, that is 78 minutes at 55 s a run, and still 61 minutes at the shortest window.
      - medium

@@ -83,3 +83,53 @@ test layout-2.2 {an 8 um driver PMOS raises the output stage by what it adds to 
     removeFile wide_drive.tcl
     file delete -force $out
 } -result 0.00
+
+# The corrector's unit plan, read without Magic
+namespace eval ::tplayout {}
+source [file join $root layout corrector.tcl]
+
+# {set from to} of every unit, sorted, from a plan or from a netlist
+proc plan_units {plan} {
+    set units {}
+    foreach row {upper lower} {
+        foreach unit [dict get $plan $row] {
+            lassign $unit set from to
+            lappend units [list $set [string map {in {}} $from] $to]
+        }
+    }
+    lsort $units
+}
+
+proc netlist_units {path} {
+    set channel [open $path r]
+    set units {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^x([abc])_(in)?(\d)_(\d)_\d+ } $line -> set - from to]} {
+            lappend units [list [string toupper $set] $from $to]
+        }
+    }
+    close $channel
+    lsort $units
+}
+
+test layout-3.1 {the chosen order places every unit of the committed corrector once} -body {
+    set record [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
+    set plan [::tplayout::corrector_plan $record]
+    list [llength [dict get $plan upper]] [llength [dict get $plan lower]] \
+        [expr {[plan_units $plan] eq [netlist_units [file join $root cells tp_quad_corrector.spice]]}] \
+        [lrange [lindex [dict get $plan upper] 6] 0 2]
+} -result {24 24 1 {A 2 0}}
+
+test layout-3.2 {other unit counts fall back to the two phases of a row in turn} -body {
+    set record [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
+    dict set record set_a units 3
+    set plan [::tplayout::corrector_plan $record]
+    list [llength [dict get $plan upper]] [lmap unit [lrange [dict get $plan upper] 6 9] {lrange $unit 0 2}]
+} -result {20 {{A 1 0} {A 2 1} {A 1 0} {A 2 1}}}
+
+test layout-3.3 {an order that misses a unit or names one twice stops the plan} -body {
+    set units {{A 1 0 1 tp_inv_l} {A 2 1 1 tp_inv_l}}
+    list [catch {::tplayout::corrector_order $units {{A 1 0}}} short] $short \
+        [catch {::tplayout::corrector_order $units {{A 1 0} {A 1 0}}} twice] $twice \
+        [::tplayout::corrector_order $units {{A 2 1} {A 1 0}}]
+} -result {1 {corrector order lists 1 units for a row of 2} 1 {corrector order: no unit "A 1 0" left in the row} {{A 2 1 1 tp_inv_l} {A 1 0 1 tp_inv_l}}}

@@ -382,25 +382,39 @@ the schematic. `-extracted` works with `-sweep`, `-mc`, `-param` and
 The output-stage bench holds no corrector, so `-bench out_stage -extracted`
 is refused as a usage error.
 
-At tt and 860 MHz, where the schematic locks, the generator with the
-extracted correctors does not, and at ss 1.62 V 125 C neither does. These
-are single runs of `tenphasor bench -corner tt -f 860e6` and
-`-corner ss_1v62_125c -f 860e6`, each with and without `-extracted`, after
-`make cells layout`:
+The schematic grid and the grid with extracted correctors were both run at
+470, 665 and 860 MHz over the 23 locked corners
+(`tenphasor bench -sweep -f 470e6,665e6,860e6 -jobs 8 -record NAME`, with and
+without `-extracted`; `runs/phase_grid_schematic.csv` and
+`runs/phase_grid_extracted.csv`). The schematics of the cells are the same in
+both, so the difference is the corrector's wiring, 19.4 to 19.9 fF on each
+node between two correctors. The start record, which locks at 67 of the 69
+points on the schematic, locks at 31 with its wiring:
+
+| | schematic | extracted correctors |
+| --- | --- | --- |
+| locked points (`period_err_ppm` at most 100) | 67 of 69 | 31 of 69 |
+| unlocked points | 2, both at 860 MHz | 36, at every corner but ff 1.98 V -40 C, most at 665 and 860 MHz, and at ss 1.62 V at 470 MHz as well |
+| runs without figures | none | 2, at ss and sf 1.62 V -40 C and 860 MHz, where one output has a single rising edge in the window |
+| worst `err_max_deg` over the locked points | 22.57 at ff 1.98 V -40 C, 470 MHz | 1.40 at fs 1.98 V 125 C, 470 MHz |
+| duty over the locked points (percent) | 49.21 to 52.21 | 37.54 to 62.11, both at sf 1.62 V -40 C, 470 MHz |
+
+At the two points of the third review:
 
 | figure | tt, schematic | tt, extracted | ss 1.62 V 125 C, schematic | ss 1.62 V 125 C, extracted |
 | --- | --- | --- | --- | --- |
-| `err_max_deg` | 0.1297 | 179.97 | 63.49 | 172.74 |
-| `period_err_ppm` | 0.63 | 1000310 (lo90 at half rate) | 333333 | 3000000 |
-| duty (percent) | 50.94 to 50.94 | 49.82 to 51.10 | 50.33 to 52.21 | 50.50 to 50.54 |
+| `err_max_deg` | 0.1297 | 179.97 | 63.49 | 179.85 |
+| `period_err_ppm` | 0.63 | 1000360 (lo90 at half rate) | 333333 | 3000000 |
+| duty (percent) | 50.94 to 50.94 | 49.82 to 51.11 | 50.33 to 52.21 | 50.49 to 50.56 |
 | `swing_min_pct` | 98.36 | 99.91 | 96.75 | 99.92 |
-| `power_mw` | 8.670 | 8.166 | 5.148 | 4.626 |
-| `spread_deg` | 0.0031 | 0.133 | 120.4 | 0.139 |
+| `power_mw` | 8.670 | 8.172 | 5.148 | 4.633 |
+| `spread_deg` | 0.0031 | 0.144 | 120.4 | 0.195 |
 
-The extraction adds 17.6 to 19.0 fF of wiring capacitance to each corrector
-output (`signoff/pending`). At tt lo90 settles at half the input rate, so the
-sine fit prints no figures there. These runs do not show which corrector of
-the cascade loses the lock first.
+At tt lo90 settles at half the input rate, so the sine fit prints no figures
+there. The grids do not show which corrector of the cascade loses the lock
+first. At ff 1.98 V -40 C and 470 MHz, where the schematic's pair duties
+split and its rising edges read 22.57 degrees, the extracted correctors lock
+with 0.048 degrees and duties of 50.30 to 50.36 percent.
 
 ## Output stage
 
@@ -519,13 +533,60 @@ four of these units in parallel and the injection inverter three.
 The corrector `tp_quad_corrector` has two rows of units mirrored about a
 shared VSS rail. Phases 0 and 1 are driven from the upper row and 2 and 3
 from the lower one. Each row starts with the injection units of its two
-phases, followed by the set-A and set-B units of its first phase and then of
-its second. The four phase tracks run across the whole corrector on metal 3
-in the order S, t0, S, t1, S, t3, S, t2, S from the top, where S is a grounded
-shield, so the mirror maps phase 0 onto phase 2 and phase 1 onto phase 3. Each
-unit reaches the tracks through its own metal-2 stubs. Correctors abut left
-to right, and the output tracks of one stage become the input tracks of the
-next.
+phases, one of each in turn, followed by the set-A and set-B units.
+
+Every phase has two tracks on metal 3. Its boundary track carries the input
+from the left edge over the injection units and, after them, the output to
+the right edge, where the next corrector's input continues at the same
+height. Beside it, an inner track collects the outputs of the injection
+units and jogs onto the boundary track once the inputs have ended. All four
+inputs end together and all four inner tracks start together, so the inputs
+have one length and the outputs another. Grounded shields separate the
+phases, and none lies between the two tracks of one phase. Distances are
+from the VSS rail, and the lower half mirrors the upper one with phase k + 2
+in place of k.
+
+| track | upper half (um) |
+| --- | --- |
+| shield | 0 |
+| phase 0 inner | 0.64 |
+| phase 0 boundary (pins `in0`, `out0`) | 1.28 |
+| shield | 1.92 |
+| phase 1 boundary (pins `in1`, `out1`) | 2.56 |
+| phase 1 inner | 3.20 |
+| shield | 4.30 |
+
+Each unit reaches the tracks through its own metal-2 stubs. A stub that
+reads a track in the other half crosses the VSS rail and couples to the gate
+of the unit below it in the other row, so the order of the set-A and set-B
+units decides which phase nets couple, and by how much. The order in
+`layout/corrector.tcl` was chosen among orders judged on their extracted
+netlists by the phase-net symmetry figures, with the positions of the tracks
+and shields. It holds for four set-A units, one set-B unit and three
+injection units. Other unit counts fall back to the two phases of a row in
+turn, which the symmetry rows then judge. The output stubs of phases 0 and 2
+run on 0.8 um past their pins, because their tracks lie next to the pins and
+their nets would otherwise carry less metal than those of phases 1 and 3.
+
+With the committed record the corrector is 36.90 um wide, and its outer
+shields make it 8.94 um high. signoff counts 332.6 um2, against 262.5 um2 for
+the first layout. Its wiring
+and the symmetry figures, from `signoff extract signoff/quad_gen.toml
+tp_quad_corrector` and `tenphasor symmetry`, before and after:
+
+| net | first layout (fF) | this layout (fF) |
+| --- | --- | --- |
+| `in0`, `in1`, `in2`, `in3` | 1.93, 2.92, 1.93, 2.92 | 2.67, 2.97, 2.68, 2.95 |
+| `out0`, `out1`, `out2`, `out3` | 19.04, 17.63, 19.07, 17.59 | 16.75, 16.96, 16.83, 16.98 |
+| `out0`-`out2`, `out1`-`out3` | 5.21, 3.53 | 2.95, 2.68 |
+| `out0`-`out1`, `out1`-`out2`, `out2`-`out3`, `out3`-`out0` | 1.98, 1.33, 1.89, 1.48 | 2.43, 2.32, 2.49, 2.32 |
+| `cap_diff_ff` | 1.4812 | 0.3032 |
+| `couple_diff_ff` | 1.6822 | 0.3155 |
+
+A node between two correctors, an output and the next input, now carries
+19.42 to 19.93 fF of wiring to ground, against 20.51 to 21.00 fF before. Correctors abut
+left to right, and the output tracks of one stage become the input tracks of
+the next.
 
 The output stage `tp_out_stage` is one row of single-finger devices, with
 the NMOS on the VSS rail at the bottom edge and the PMOS under the VDD rail,
@@ -594,3 +655,12 @@ puts 19.04 and 19.07 fF on out0 and out2 against 17.63 and 17.59 fF on out1
 and out3, so `cap_diff_ff` reads 1.4812. Its opposite pairs couple with
 5.21 fF (out0-out2) and 3.53 fF (out1-out3), and `couple_diff_ff` reads
 1.6822.
+
+signoff runs the command on its own extraction of the corrector as the bench
+`symmetry` (`$SIGNOFF_NETLIST`, once, since the extraction does not change
+with the corner), and the rows `phase_net_cap_diff` and
+`phase_net_coupling_diff` hold the two spreads at 0.45 fF. At about 0.65
+degrees per fF on the last corrector's outputs (third review, T3) that keeps
+the implied error under 0.3 degrees. The current corrector reads 0.3032 and
+0.3155 fF. The out0 figure, 16.7546 fF, is the sum of the two capacitors
+from out0 to VDD (4.8579 fF) and to VSS (11.8967 fF) in the extracted file.
