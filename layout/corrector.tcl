@@ -5,7 +5,9 @@ namespace eval ::tplayout {
     # half mirrors it with phase k + 2 in place of k. Each phase has a
     # boundary track, which carries its input over the injection units and
     # its output after them, and an inner track beside it for the injection
-    # outputs. Phase 0 has the inner place next to the pins of its row.
+    # outputs. Shields separate the phases but not the two tracks of one
+    # phase. The heights, like the unit order below, were chosen on the
+    # extracted symmetry figures.
     variable corrector_tracks {
         boundary {0 1.28 1 2.56}
         inner    {0 0.64 1 3.20}

@@ -560,9 +560,10 @@ Each unit reaches the tracks through its own metal-2 stubs. A stub that
 reads a track in the other half crosses the VSS rail and couples to the gate
 of the unit below it in the other row, so the order of the set-A and set-B
 units decides which phase nets couple, and by how much. The order in
-`layout/corrector.tcl` was chosen among orders judged on their extracted
-netlists by the phase-net symmetry figures, with the positions of the tracks
-and shields. It holds for four set-A units, one set-B unit and three
+`layout/corrector.tcl`, the heights of the tracks and shields and the stub
+extension below were chosen by a search that drew each candidate, extracted
+it in Magic and kept changes that lowered the larger of the two symmetry
+spreads. The search itself is not part of the project. It holds for four set-A units, one set-B unit and three
 injection units. Other unit counts fall back to the two phases of a row in
 turn, which the symmetry rows then judge. The output stubs of phases 0 and 2
 run on 0.8 um past their pins, because their tracks lie next to the pins and
