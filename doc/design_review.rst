@@ -129,15 +129,37 @@ Third review
      - The first corrector extraction put 17.6 to 19.0 fF of wiring on each output. With wiring lumped on every node at ss, 1.62 V, 125 C and 860 MHz, the first stage of the start record ran at 853 MHz with 6 fF, 595 MHz with 9 fF, 483 MHz with 12 fF and at half the input rate with 15 fF, and later stages fed with clean quadrature lost lock between 12 and 14.5 fF. The 10 percent frequency margin of the lock screen is far smaller than the 40 percent of node capacitance that the wiring adds.
      - high
      - Every sizing is judged with its wiring, on the correctors extracted from their layout, and the first stage's injection and ring are searched again within the power.
-     - ``tenphasor bench -extracted`` runs the phase bench with the correctors extracted by signoff into the command's own folder, and ``bench-9.1`` to ``bench-9.7`` in ``tests/bench.test`` refuse a missing or stale layout and a failed extraction. The start record locks at 67 of the 69 grid points on the schematic (``runs/phase_grid_schematic.csv``) and at 31 with its extracted correctors, which put 19.4 to 19.9 fF of wiring on each node (``runs/phase_grid_extracted.csv``). It loses lock at every corner but ff, 1.98 V, -40 C, mostly at 665 and 860 MHz, also at tt, 1.8 V, 27 C and 860 MHz (half rate on lo90), and at ss, 1.62 V at 470 MHz. A sizing that locks with its wiring is the subject of the sizing study (not built yet).
+     - ``tenphasor bench -extracted`` runs the phase bench with the correctors extracted by signoff into the command's own folder, and ``bench-9.1`` to ``bench-9.7`` in ``tests/bench.test`` refuse a missing or stale layout and a failed extraction. The start record locks at 67 of the 69 grid points on the schematic (``runs/phase_grid_schematic.csv``) and at 31 with its extracted correctors, which put 19.4 to 19.9 fF of wiring on each node (``runs/phase_grid_extracted.csv``). It loses lock at every corner but ff, 1.98 V, -40 C, mostly at 665 and 860 MHz, also at tt, 1.8 V, 27 C and 860 MHz (half rate on lo90), and at ss, 1.62 V at 470 MHz. With the lighter corrector layout, which puts 11.50 to 11.53 fF of wiring on each node of the committed cell, the start record locks at 52 of the 69 points (``runs/phase_grid_extracted.csv``), and still loses lock at 14 points at 860 MHz and at 3 at 665 MHz (ss and sf, 1.62 V). A sizing that locks with its wiring is the subject of the sizing study (not built yet).
    * - T3
      - The first corrector layout put both phases' injection units at the start of each row, so out0 and out2 ran further than out1 and out3, and in1 and in3 further than in0 and in2. Its extraction gave 19.04 and 19.07 fF on out0 and out2 against 17.63 and 17.59 fF, and 5.21 fF between out0 and out2 against 3.53 fF between out1 and out3, which gave -2.55 degrees at tt in the third review's simulation, about 0.65 degrees per fF.
      - medium
-     - Every phase has a boundary track, which carries its input over the injection units and its output after them, and an inner track beside it for the injection outputs, so all four inputs have one length and all four outputs another. The order of the set-A and set-B units and the places of the tracks were chosen on the extracted symmetry figures. ``tenphasor symmetry`` measures the spread of ground capacitance within the inputs and within the outputs, and the spread of coupling within each class of pairs that the phase rotation maps onto each other, against 0.45 fF each, so that the implied error stays under 0.3 degrees.
-     - The rows ``phase_net_cap_diff`` and ``phase_net_coupling_diff`` in every ``signoff run``, on the netlist that signoff extracts. The corrector reads 0.3032 and 0.3155 fF, with 16.75 to 16.98 fF on the outputs and 2.95 against 2.68 fF on the opposite pairs (README, "Layout"). ``tests/symmetry.test`` covers 0.46 and 0.44 fF on different nets in both directions, a planted coupling, a missing net, a garbled line and unknown units, and compares the figures of the first layout's extraction (``tests/fixtures/tp_quad_corrector_first_layout.spice``) with a hand sum. ``layout-3.1`` to ``layout-3.3`` in ``tests/layout.test`` check the unit order. The phase bench on the extracted correctors is in T2.
+     - The corrector is drawn so that every phase sees the same devices and wires. Its four phase lanes lie in a shielded channel between the rows, and its set-A and set-B groups sit in two regions, the second a copy of the first shifted by one phase, with a twist of the lanes after each (README, "Layout"). All four inputs have one length and all four outputs another. ``tenphasor symmetry`` measures the spread of ground capacitance within the inputs and within the outputs, and the spread of coupling within each class of pairs that the phase rotation maps onto each other, against 0.45 fF each, so that the implied error stays under 0.3 degrees.
+     - The rows ``phase_net_cap_diff`` and ``phase_net_coupling_diff`` in every ``signoff run``, on the netlist that signoff extracts. The corrector reads 0.0444 and 0.1928 fF, with 9.59 to 9.63 fF on the outputs (README, "Layout"); the first track layout read 0.3032 and 0.3155 fF. ``tests/symmetry.test`` covers 0.46 and 0.44 fF on different nets in both directions, a planted coupling, a missing net, a garbled line and unknown units, and compares the figures of the first layout's extraction (``tests/fixtures/tp_quad_corrector_first_layout.spice``) with a hand sum. ``layout-3.1`` to ``layout-3.5`` in ``tests/layout.test`` check the plan and the inverter columns. The phase bench on the extracted correctors is in T2.
    * - T4
      - The CI budget assumed 16 s a run for six schematic stages, but the exploratory runs took 47 to 56 s for 30 to 40 periods at 200 points a period. With 46 grid runs, 30 samples and 3 stretch runs on two cores and then 46 ``narrow_set_a`` runs on one core, that is 78 minutes at 55 s a run, and still 61 minutes at the shortest window.
      - medium
      - The phase bench runs 28 input periods (3 free-running, 16 settling, 8 measured and 1 for the last falling edges). It stepped at 100 points a period while the correctors drove the gates, and steps at 200 since the output stages came, whose sharper edges left up to 0.4 degrees of step noise in the per-period spread at 100. The deck solves with KLU and saves only the four gate voltages and the supply current. The run time of one run and of the whole signoff run are measured.
      - With the output stages one run takes 24.1 s of CPU time on one thread at tt, 1.8 V, 27 C and 860 MHz and 25.9 s at ff, 1.98 V, -40 C and 470 MHz, against 29.8 and 32.1 s before KLU and the short ``.save`` list (medians of 5 whole ngspice runs, each deck in turn under farm-bench), and 13.0 s before the stages at 100 points a period. That is still at or over the budget of 24 s. A whole ``signoff run`` took 390 s of wall time and 50.8 CPU-minutes (user and system) on this 8-core machine, with 99 phase bench runs, 96 output-stage runs and one layout fault, against the budget of 15 minutes on 8 cores. Ten settling periods in place of 16 left sf, 1.62 V, -40 C unlocked at 665 and 860 MHz (``runs/phase_grid_settle_10.csv``), so the bench keeps 16. The comparisons of 100, 200 and 400 points are in the README ("Points a period"). The run time goes with the sizing study (fewer stages) and with the extracted generator, whose layout is not built yet.
 
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C3
+     - In a cascade ``out k`` of one corrector and ``in k`` of the next are one net. The first track layout read 0.30 fF on ``cap_diff_ff`` and 0.32 fF on ``couple_diff_ff``, both under 0.45, while its nodes carried 19.42, 19.93, 19.51 and 19.93 fF, a spread of 0.51 fF, because phases 1 and 3 were heavier on both sides. The spread of a node can reach the sum of the two.
+     - high
+     - ``tenphasor symmetry`` also prints each node, ``out k`` plus ``in k`` of the same cell as for a cell abutting its own copy, and ``node_diff_ff``, the largest difference between the four. The project row ``phase_node_cap_diff`` holds it at 0.45 fF on ``tp_quad_corrector``.
+     - ``symmetry-6.1`` and ``symmetry-6.2`` in ``tests/symmetry.test`` spread the inputs and the outputs by 0.3 fF each, in the same direction (node spread 0.6000 while ``cap_diff_ff`` reads 0.3000) and opposed (0.0000). ``symmetry-6.3`` to ``6.8`` cover 0.46 and 0.44 fF, both orders and a hand sum of one node. The committed corrector reads 0.0315 fF in every ``signoff run``, and the five sizings of ``runs/corrector_nodes.csv`` read 0.0167 to 0.0315 fF.
+   * - C4
+     - The track layout put 14 to 21 fF of wiring on each node between two cells, against 15 fF lumped, and its fallback unit order for counts other than 4, 1 and 3 gave coupling spreads of 0.72 to 1.35 fF. Drawn and extracted, every candidate found with lumped wiring lost lock at ss and sf, 1.62 V, 860 MHz. The four-stage candidate locked at all 69 points only with every extracted capacitance scaled to 0.8, or to 0.9 with the two-inverter chain.
+     - high
+     - The corrector is redrawn for less wiring by a rule that holds for any unit counts. Each inverter is one multi-finger device pair with shared diffusion in place of separate unit cells, so a node has four drain stubs and four gate stubs instead of 24 stubs. The phase lanes run on metal 2 in a channel between the rows, at 0.70 um pitch with a grounded shield between phases, and the stubs drop to them on metal 1 without passing over the other row.
+     - ``tclsh layout/corrector_nodes.tcl`` draws, checks (drc through signoff), extracts and measures the five sizings of the sizing study (``runs/corrector_nodes.csv``): each node carries 0.58 to 0.66 of the largest ground capacitance and 0.55 to 0.64 of the largest total of the track layout at the same sizing, and all three symmetry figures stay at 0.2133 fF or less. ``-counts`` does the same for set A at 2 to 4 units, set B at 1 to 2 and set C at 2 to 4 (``runs/corrector_counts.csv``). With the committed record the extracted correctors lock at 52 of the 69 grid points, against 31 before (``runs/phase_grid_extracted.csv``). The candidates' lock on these cells belongs to the per-stage cells and the sizing study (not built yet).

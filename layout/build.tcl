@@ -29,7 +29,7 @@ proc ::tplayout::build {record out} {
             inverter $cell [dict get $cells $cell] $geometry
         }
     }
-    set sizes [dict create tp_quad_corrector [corrector $record $geometry]]
+    set sizes [dict create tp_quad_corrector [corrector $record]]
     dict set sizes tp_out_stage [dict filter [out_stage $record] key width height]
 
     writeall force

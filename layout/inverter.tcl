@@ -20,12 +20,9 @@ proc ::tplayout::row_geometry {wn_max wp_max} {
         set $name [ongrid [set $name]]
     }
 
-    # Pin lanes: upper-row cells reach their input at in_upper, mirrored
-    # lower-row cells at in_lower, so stubs that cross the row axis never meet.
     return [dict create width $width center $center height $height \
         yn0 $yn0 pcy0 $pcy0 yp0 $yp0 pin_y $pin_y pad_lo $pad_lo pad_hi $pad_hi \
-        in_pad {0.06 0.74} out_pad [list [expr {$center + 0.14}] [expr {$center + 0.45}]] \
-        in_upper 0.20 in_lower 0.61 out_lane [expr {$center + 0.295}]]
+        in_pad {0.06 0.74} out_pad [list [expr {$center + 0.14}] [expr {$center + 0.45}]]]
 }
 
 proc ::tplayout::ongrid {value} {
@@ -55,6 +52,9 @@ proc ::tplayout::inverter {name size geometry} {
     rect poly [expr {$xc - $half_l}] [expr {$yn0 + $wn}] [expr {$xc + $half_l}] $yp0
     set pc_half [expr {$rule(pc_size) / 2.0}]
     rect pc [expr {$xc - $pc_half}] $pcy0 [expr {$xc + $pc_half}] [expr {$pcy0 + $rule(pc_size)}]
+
+    # A gate shorter than the contact needs a pad that encloses it
+    rect poly [expr {$xc - $pc_half - 0.05}] [expr {$pcy0 - 0.08}] [expr {$xc + $pc_half + 0.05}] [expr {$pcy0 + $rule(pc_size) + 0.08}]
     set mcon_x 0.40
     rect li [expr {$mcon_x - 0.10}] $pcy0 [expr {$xc + $pc_half + $rule(li_encl)}] [expr {$pcy0 + $rule(pc_size)}]
     rect mcon [expr {$mcon_x - 0.085}] $pcy0 [expr {$mcon_x + 0.085}] [expr {$pcy0 + $rule(pc_size)}]

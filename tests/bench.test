@@ -393,11 +393,27 @@ proc extracted_project {} {
     foreach path [glob -directory [file join $root layout] *.tcl] {
         file copy $path [file join $project layout]
     }
+    file mkdir [file join $project lib tenphasor]
+    foreach name {layout.tcl record.tcl} {
+        file copy [file join $root lib tenphasor $name] [file join $project lib tenphasor]
+    }
     file copy [file join $root signoff quad_gen.toml] [file join $project signoff]
     set gds [file join $project build gds tp_quad_corrector.gds]
     close [open $gds w]
     file mtime $gds [expr {[clock seconds] + 60}]
     return $project
+}
+
+# Dates every layout source of the project before its GDS, then the one
+# source given after it
+proc newer_source {project source} {
+    set sources [list design/quad_gen.tcl lib/tenphasor/layout.tcl lib/tenphasor/record.tcl \
+        {*}[glob -directory $project -tails layout/*.tcl]]
+    foreach path $sources {
+        file mtime [file join $project $path] 1000000000
+    }
+    file mtime [file join $project build gds tp_quad_corrector.gds] 1000000100
+    file mtime [file join $project $source] 1000000200
 }
 
 proc stub {project body} {
@@ -435,17 +451,30 @@ test bench-9.1 {-extracted without a GDS fails before any run and names make lay
 
 test bench-9.2 {-extracted with a layout source newer than the GDS fails} -setup {
     set project [extracted_project]
-    foreach path [glob -directory [file join $project layout] *.tcl] {
-        file mtime $path 1000000000
-    }
-    file mtime [file join $project design quad_gen.tcl] 1000000000
-    file mtime [file join $project build gds tp_quad_corrector.gds] 1000000100
-    file mtime [file join $project layout corrector.tcl] 1000000200
+    newer_source $project layout/corrector.tcl
 } -body {
     extracted_bench $project $env(PATH) -corner tt -f 860e6
 } -cleanup {
     file delete -force $project
 } -result {1 {tenphasor: bench: build/gds/tp_quad_corrector.gds is older than layout/corrector.tcl, run make layout} 0}
+
+test bench-9.8 {-extracted with the layout command newer than the GDS fails} -setup {
+    set project [extracted_project]
+    newer_source $project lib/tenphasor/layout.tcl
+} -body {
+    extracted_bench $project $env(PATH) -corner tt -f 860e6
+} -cleanup {
+    file delete -force $project
+} -result {1 {tenphasor: bench: build/gds/tp_quad_corrector.gds is older than lib/tenphasor/layout.tcl, run make layout} 0}
+
+test bench-9.9 {-extracted with the record reader newer than the GDS fails} -setup {
+    set project [extracted_project]
+    newer_source $project lib/tenphasor/record.tcl
+} -body {
+    extracted_bench $project $env(PATH) -corner tt -f 860e6
+} -cleanup {
+    file delete -force $project
+} -result {1 {tenphasor: bench: build/gds/tp_quad_corrector.gds is older than lib/tenphasor/record.tcl, run make layout} 0}
 
 test bench-9.3 {-extracted without signoff on PATH fails} -setup {
     set project [extracted_project]

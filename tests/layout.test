@@ -84,52 +84,116 @@ test layout-2.2 {an 8 um driver PMOS raises the output stage by what it adds to 
     file delete -force $out
 } -result 0.00
 
-# The corrector's unit plan, read without Magic
+# The corrector's plan and columns, read without Magic
 namespace eval ::tplayout {}
 source [file join $root layout corrector.tcl]
 
-# {set from to} of every unit, sorted, from a plan or from a netlist
-proc plan_units {plan} {
-    set units {}
-    foreach row {upper lower} {
-        foreach unit [dict get $plan $row] {
-            lassign $unit set from to
-            lappend units [list $set [string map {in {}} $from] $to]
+# {set from to units} of every inverter, from a plan or from a netlist
+proc plan_inverters {plan} {
+    set inverters {}
+    dict for {k members} [dict get $plan groups] {
+        foreach device $members {
+            lappend inverters [list [dict get $device set] [dict get $device from] $k [dict get $device nf]]
         }
     }
-    lsort $units
+    dict for {k device} [dict get $plan injection] {
+        lappend inverters [list C [dict get $device from] $k [dict get $device nf]]
+    }
+    lsort $inverters
 }
 
-proc netlist_units {path} {
+proc netlist_inverters {path} {
     set channel [open $path r]
-    set units {}
+    set count [dict create]
     foreach line [split [read $channel] \n] {
-        if {[regexp {^x([abc])_(in)?(\d)_(\d)_\d+ } $line -> set - from to]} {
-            lappend units [list [string toupper $set] $from $to]
+        if {[regexp {^x([abc])_((?:in)?\d)_(\d)_\d+ } $line -> set from to]} {
+            dict incr count [list [string toupper $set] $from $to]
         }
     }
     close $channel
-    lsort $units
+    set inverters {}
+    dict for {key units} $count {
+        lappend inverters [list {*}$key $units]
+    }
+    lsort $inverters
 }
 
-test layout-3.1 {the chosen order places every unit of the committed corrector once} -body {
+test layout-3.1 {the plan draws every inverter of the committed netlist with its unit count as fingers} -body {
     set record [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
     set plan [::tplayout::corrector_plan $record]
-    list [llength [dict get $plan upper]] [llength [dict get $plan lower]] \
-        [expr {[plan_units $plan] eq [netlist_units [file join $root cells tp_quad_corrector.spice]]}] \
-        [lrange [lindex [dict get $plan upper] 6] 0 2]
-} -result {24 24 1 {A 2 0}}
+    list [llength [plan_inverters $plan]] \
+        [expr {[plan_inverters $plan] eq [netlist_inverters [file join $root cells tp_quad_corrector.spice]]}]
+} -result {16 1}
 
-test layout-3.2 {other unit counts fall back to the two phases of a row in turn} -body {
+test layout-3.2 {columns of a four-finger inverter: sources outside, drains inside, pad on the left} -body {
+    set columns [::tplayout::inverter_columns {nf 4 l 0.30} 1.0 0]
+    list [lmap x [dict get $columns sources] {format %.3f $x}] \
+        [lmap x [dict get $columns drains] {format %.3f $x}] \
+        [format %.3f [dict get $columns pad]] [format %.3f [dict get $columns drain]] \
+        [format %.3f [dict get $columns x1]]
+} -result {{1.145 2.305 3.465} {1.725 2.885} 0.680 1.725 3.610}
+
+test layout-3.3 {a flipped one-finger inverter has its pad and source on the right} -body {
+    set columns [::tplayout::inverter_columns {nf 1 l 0.60} 1.0 1]
+    list [lmap x [dict get $columns sources] {format %.3f $x}] \
+        [lmap x [dict get $columns drains] {format %.3f $x}] \
+        [format %.3f [dict get $columns pad]]
+} -result {2.025 1.145 2.490}
+
+test layout-3.4 {every set of the frame's widest devices fits, and one 0.01 um wider does not} -body {
     set record [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
-    dict set record set_a units 3
-    set plan [::tplayout::corrector_plan $record]
-    list [llength [dict get $plan upper]] [lmap unit [lrange [dict get $plan upper] 6 9] {lrange $unit 0 2}]
-} -result {20 {{A 1 0} {A 2 1} {A 1 0} {A 2 1}}}
+    foreach key {set_a set_b set_c} {
+        dict set record $key wn 0.50
+        dict set record $key wp 1.30
+    }
+    set fits [catch {::tplayout::corrector_fits [::tplayout::corrector_plan $record]}]
+    dict set record set_b wp 1.31
+    set wide [catch {::tplayout::corrector_fits [::tplayout::corrector_plan $record]} message]
+    list $fits $wide $message
+} -result {0 1 {corrector: set B wp 1.31 um is above the 1.30 um the corrector row holds}}
 
-test layout-3.3 {an order that misses a unit or names one twice stops the plan} -body {
-    set units {{A 1 0 1 tp_inv_l} {A 2 1 1 tp_inv_l}}
-    list [catch {::tplayout::corrector_order $units {{A 1 0}}} short] $short \
-        [catch {::tplayout::corrector_order $units {{A 1 0} {A 1 0}}} twice] $twice \
-        [::tplayout::corrector_order $units {{A 2 1} {A 1 0}}]
-} -result {1 {corrector order lists 1 units for a row of 2} 1 {corrector order: no unit "A 1 0" left in the row} {{A 2 1 1 tp_inv_l} {A 1 0 1 tp_inv_l}}}
+test layout-3.5 {a record wider than the corrector frame exits 2 before Magic runs} -setup {
+    set record [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
+    dict set record set_a wn 0.51
+    set path [makeFile [list dict create {*}$record] wide_set_a.tcl]
+    set out [file join [temporaryDirectory] wide]
+} -body {
+    set result [layout_run -record $path -out $out]
+    list {*}[lrange $result 0 1] [file exists [file join $out gds]] [string match "*set A wn 0.51 um is above*" [lindex $result 2]]
+} -cleanup {
+    removeFile wide_set_a.tcl
+} -result {2 1 0 1}
+
+# The sizing table's reader, without drawing
+source [file join $root layout corrector_nodes.tcl]
+
+proc symmetry_text {{drop ""}} {
+    set lines {}
+    foreach name $::nodes::wanted value {11.51 11.53 11.53 11.50 16.42 16.33 16.32 16.36 0.0444 0.1928 0.0315} {
+        if {$name ne $drop} {
+            lappend lines "$name = $value"
+        }
+    }
+    join [linsert $lines 0 "cap_in0_ff = 1.9209"] \n
+}
+
+test layout-4.1 {the table reader takes every figure the symmetry command prints} -body {
+    set figures [::nodes::read_figures [symmetry_text]]
+    list [dict get $figures node_total_2_ff] [dict get $figures cap_in0_ff] [dict size $figures]
+} -result {16.32 1.9209 12}
+
+test layout-4.2 {a garbled figure line stops the table reader} -body {
+    list [catch {::nodes::read_figures "[symmetry_text]\nnode_diff_ff = 0.03x"} message] $message
+} -result {1 {not a figure line: "node_diff_ff = 0.03x"}}
+
+test layout-4.3 {a missing node figure stops the table reader} -body {
+    list [catch {::nodes::read_figures [symmetry_text node_diff_ff]} message] $message
+} -result {1 {no node_diff_ff in the symmetry figures}}
+
+test layout-4.4 {a sizing replaces the three sets and keeps the output stage} -body {
+    set base [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
+    set record [::nodes::record $base {{3 0.20 0.42 1.26} {2 0.40 0.42 0.84} {4 0.30 0.48 0.96}}]
+    list [dict get $record set_a] [dict get $record set_b units] [dict get $record set_c l] \
+        [expr {[dict get $record out_stage] eq [dict get $base out_stage]}] \
+        [catch {tenphasor::record::validate $record}]
+} -result {{units 3 l 0.20 wn 0.42 wp 1.26} 2 0.30 1 0}

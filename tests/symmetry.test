@@ -51,10 +51,38 @@ proc ground_case {net change} {
     list $status [dict get $found cap_${net}_ff] [dict get $found cap_diff_ff] [dict get $found couple_diff_ff]
 }
 
+# Status, the four nodes, node_diff_ff, cap_diff_ff and couple_diff_ff
+proc nodes {path args} {
+    lassign [figures $path {*}$args] status found err
+    if {$status != 0} {
+        return [list $status $found $err]
+    }
+    list $status [lmap k {0 1 2 3} {dict get $found node_${k}_ff}] \
+        [dict get $found node_diff_ff] [dict get $found cap_diff_ff] [dict get $found couple_diff_ff]
+}
+
+# The nodes of the even netlist with the VSS capacitor of each named phase
+# net moved by its change in fF
+proc node_case {name changes} {
+    set map {}
+    dict for {net change} $changes {
+        set value [dict get {in 1.1e-15 out 1.34e-14} [string trimright $net 0123]]
+        lappend map "VSS $net $value" [format "VSS %s %.2ff" $net [expr {$value * 1e15 + $change}]]
+    }
+    nodes [variant $name $map]
+}
+
+# Lines of the tool's output that start with node_
+proc node_lines {args} {
+    global tool
+    lassign [run $tool symmetry {*}$args] status out err
+    list $status [regexp -all -inline -line {^node_.*$} $out] $err
+}
+
 # Symmetric case
-test symmetry-1.1 {the even netlist prints every figure in port order and both differences 0} -body {
+test symmetry-1.1 {the even netlist prints every figure in port order, the four nodes alike and every difference 0} -body {
     figures [file join $cases symmetry_even.spice]
-} -result {0 {cap_in0_ff 1.9000 cap_in1_ff 1.9000 cap_in2_ff 1.9000 cap_in3_ff 1.9000 cap_out0_ff 19.0000 cap_out1_ff 19.0000 cap_out2_ff 19.0000 cap_out3_ff 19.0000 couple_in0_in1_ff 0.0470 couple_in0_in2_ff 0.0250 couple_in0_in3_ff 0.0470 couple_in0_out0_ff 0.5800 couple_in0_out1_ff 0.1400 couple_in0_out2_ff 0.0000 couple_in0_out3_ff 0.0000 couple_in1_in2_ff 0.0470 couple_in1_in3_ff 0.0250 couple_in1_out0_ff 0.0000 couple_in1_out1_ff 0.5800 couple_in1_out2_ff 0.1400 couple_in1_out3_ff 0.0000 couple_in2_in3_ff 0.0470 couple_in2_out0_ff 0.0000 couple_in2_out1_ff 0.0000 couple_in2_out2_ff 0.5800 couple_in2_out3_ff 0.1400 couple_in3_out0_ff 0.1400 couple_in3_out1_ff 0.0000 couple_in3_out2_ff 0.0000 couple_in3_out3_ff 0.5800 couple_out0_out1_ff 1.9000 couple_out0_out2_ff 3.5000 couple_out0_out3_ff 1.9000 couple_out1_out2_ff 1.9000 couple_out1_out3_ff 3.5000 couple_out2_out3_ff 1.9000 cap_diff_ff 0.0000 couple_diff_ff 0.0000} {}}
+} -result {0 {cap_in0_ff 1.9000 cap_in1_ff 1.9000 cap_in2_ff 1.9000 cap_in3_ff 1.9000 cap_out0_ff 19.0000 cap_out1_ff 19.0000 cap_out2_ff 19.0000 cap_out3_ff 19.0000 couple_in0_in1_ff 0.0470 couple_in0_in2_ff 0.0250 couple_in0_in3_ff 0.0470 couple_in0_out0_ff 0.5800 couple_in0_out1_ff 0.1400 couple_in0_out2_ff 0.0000 couple_in0_out3_ff 0.0000 couple_in1_in2_ff 0.0470 couple_in1_in3_ff 0.0250 couple_in1_out0_ff 0.0000 couple_in1_out1_ff 0.5800 couple_in1_out2_ff 0.1400 couple_in1_out3_ff 0.0000 couple_in2_in3_ff 0.0470 couple_in2_out0_ff 0.0000 couple_in2_out1_ff 0.0000 couple_in2_out2_ff 0.5800 couple_in2_out3_ff 0.1400 couple_in3_out0_ff 0.1400 couple_in3_out1_ff 0.0000 couple_in3_out2_ff 0.0000 couple_in3_out3_ff 0.5800 couple_out0_out1_ff 1.9000 couple_out0_out2_ff 3.5000 couple_out0_out3_ff 1.9000 couple_out1_out2_ff 1.9000 couple_out1_out3_ff 3.5000 couple_out2_out3_ff 1.9000 cap_diff_ff 0.0000 couple_diff_ff 0.0000 node_0_ff 20.9000 node_1_ff 20.9000 node_2_ff 20.9000 node_3_ff 20.9000 node_total_0_ff 29.1790 node_total_1_ff 29.1790 node_total_2_ff 29.1790 node_total_3_ff 29.1790 node_diff_ff 0.0000} {}}
 
 # Adjacent pairs (1.9 fF) and opposite pairs (3.5 fF) are separate
 # classes, as are the in-out offsets (0.58 and 0.14 fF), so this must read 0.
@@ -67,7 +95,7 @@ test symmetry-1.3 {out0 split into pieces with continued lines reads the same as
     lassign [figures [file join $cases symmetry_even.spice]] status even
     lassign [figures [file join $cases symmetry_pieces.spice]] status pieces
     list $status [expr {$pieces eq $even}] [dict size $pieces]
-} -result {0 1 38}
+} -result {0 1 47}
 
 test symmetry-1.4 {a generator named by degrees, with an inner net and an input counted as ground} -body {
     figures [file join $cases symmetry_two_cells.spice] -cell tp_quad_gen
@@ -213,5 +241,100 @@ test symmetry-5.2 {both differences of the first corrector layout} -body {
     lassign [figures $first] status found
     list $status [dict get $found cap_diff_ff] [dict get $found couple_diff_ff]
 } -result {0 1.4812 1.6822}
+
+# Nodes by hand, ground of out k plus in k from the sums above, in fF:
+#   19.04412 + 1.93411 = 20.97823, 17.63437 + 2.92298 = 20.55735,
+#   19.06726 + 1.93411 = 21.00137, 17.58606 + 2.92300 = 20.50906,
+#   so node 2 - node 3 = 0.49231. Node 1 prints as 20.5573 because its
+#   binary sum lies just under the half.
+test symmetry-5.3 {the nodes of the first corrector layout} -body {
+    lrange [nodes $first] 0 2
+} -result {0 {20.9782 20.5573 21.0014 20.5091} 0.4923}
+
+# Nodes between two abutting correctors
+test symmetry-6.1 {in0 and out0 each 0.3 fF heavier add up to 0.6 fF on node 0} -body {
+    nodes [file join $cases symmetry_node_same.spice]
+} -result {0 {21.5000 20.9000 20.9000 20.9000} 0.6000 0.3000 0.0000}
+
+test symmetry-6.2 {in0 0.3 fF heavier and out0 0.3 fF lighter leave the nodes alike} -body {
+    nodes [file join $cases symmetry_node_opposed.spice]
+} -result {0 {20.9000 20.9000 20.9000 20.9000} 0.0000 0.3000 0.0000}
+
+# Either side of 0.45 fF, split between input and output so that neither
+# group spreads by more than half of it
+test symmetry-6.3 {node 1 0.46 fF heavier} -body {
+    node_case node_past {in1 0.23 out1 0.23}
+} -result {0 {20.9000 21.3600 20.9000 20.9000} 0.4600 0.2300 0.0000}
+
+test symmetry-6.4 {node 1 0.44 fF heavier} -body {
+    node_case node_under {in1 0.22 out1 0.22}
+} -result {0 {20.9000 21.3400 20.9000 20.9000} 0.4400 0.2200 0.0000}
+
+test symmetry-6.5 {node 3 0.46 fF lighter} -body {
+    node_case node_light {in3 -0.23 out3 -0.23}
+} -result {0 {20.9000 20.9000 20.9000 20.4400} 0.4600 0.2300 0.0000}
+
+# Four unequal nodes, heaviest first and lightest last, then the reverse
+test symmetry-6.6 {nodes falling in port order} -body {
+    node_case node_falling {in0 0.2 out0 0.1 in1 0.1 out3 -0.1}
+} -result {0 {21.2000 21.0000 20.9000 20.8000} 0.4000 0.2000 0.0000}
+
+test symmetry-6.7 {nodes rising in port order} -body {
+    node_case node_rising {out0 -0.1 in2 0.1 in3 0.2 out3 0.1}
+} -result {0 {20.8000 20.9000 21.0000 21.2000} 0.4000 0.2000 0.0000}
+
+# Node 0 by hand from the file, in F: in0 to VDD (Cw1), VSS (Cw10) and the
+# inner net a_25_112# (Cw18), and out0 to VDD through both pieces (Cw5, Cw6)
+# and to VSS (Cw14). Cw19 (in0 to out0__1) and Cw33 (between the pieces of
+# out0) stay out. The spread is node 2 less node 1,
+#   (8.104e-16 + 1.1205e-15 + 5.6311e-15 + 1.34924e-14)
+#   - (7.988e-16 + 1.0917e-15 + 5.5402e-15 + 1.32987e-14) = 0.3250 fF
+test symmetry-6.8 {node 0 and the spread of an uneven netlist against its capacitors} -body {
+    lassign [nodes [file join $cases symmetry_node_uneven.spice]] status values node_diff
+    set node_0 [expr {(8.213e-16 + 1.1342e-15 + 4.12e-17 + 3.1187e-15 + 2.4615e-15 + 1.34211e-14) * 1e15}]
+    list $status [lindex $values 0] [format %.4f $node_0] $node_diff
+} -result {0 20.9980 20.9980 0.3250}
+
+# Were Cw37 counted, node 0 would gain 2.4 fF, and were Cw38 counted as
+# ground, nodes 1 and 3 would gain 0.7 fF.
+test symmetry-6.9 {out0 to in0 is within the node and out1 to in3 is coupling, so neither moves a node} -body {
+    lassign [figures [file join $cases symmetry_node_joined.spice]] status found
+    list {*}[nodes [file join $cases symmetry_node_joined.spice]] \
+        [dict get $found couple_in0_out0_ff] [dict get $found couple_in3_out1_ff]
+} -result {0 {20.9000 20.9000 20.9000 20.9000} 0.0000 0.0000 1.2000 1.7800 0.7000}
+
+test symmetry-6.10 {a generator with only lo0 to lo270 prints no node lines} -body {
+    node_lines -netlist [file join $cases symmetry_two_cells.spice] -cell tp_quad_gen
+} -result {0 {} {}}
+
+test symmetry-6.11 {an in group beside a group other than out prints no node lines} -body {
+    node_lines -netlist [variant no_out {out lo}]
+} -result {0 {} {}}
+
+test symmetry-6.12 {a garbled line in a node case fails with one line and prints no figure} -body {
+    set path [makeFile [string map {"VSS out0 1.37e-14" "VSS out01.37e-14"} \
+        [slurp [file join $cases symmetry_node_same.spice]]] node_garbled.spice]
+    refused {*node_garbled.spice line 19: capacitor with fewer than four fields: "Cw13 VSS out01.37e-14"} -netlist $path
+} -result {1 1 1 {}}
+
+# Total of node 0 by hand from symmetry_even.spice: ground of in0 (1.9) and
+# out0 (19.0), and every coupling of either to another phase net: in0 to
+# in1, in2, in3 (0.047, 0.025, 0.047), in0 to out0 (0.58, once), in0 to
+# out1 (0.14), in3 to out0 (0.14), out0 to out1, out2, out3 (1.9, 3.5, 1.9).
+test symmetry-7.1 {node total by hand on the even netlist} -body {
+    lassign [figures [file join $cases symmetry_even.spice]] status found
+    list $status [dict get $found node_total_0_ff] \
+        [format %.4f [expr {1.9 + 19.0 + 0.047 + 0.025 + 0.047 + 0.58 + 0.14 + 0.14 + 1.9 + 3.5 + 1.9}]]
+} -result {0 29.1790 29.1790}
+
+test symmetry-7.2 {a capacitor between out0 and in0 adds to the total of node 0 once and to no other node} -body {
+    lassign [figures [planted same_node "Cplant out0 in0 1f"]] status found
+    list $status [lmap k {0 1 2 3} {dict get $found node_total_${k}_ff}] [dict get $found node_0_ff]
+} -result {0 {30.1790 29.1790 29.1790 29.1790} 20.9000}
+
+test symmetry-7.3 {a coupling between out1 and in2 adds to the totals of nodes 1 and 2 only} -body {
+    lassign [figures [planted across "Cplant out1 in2 0.5f"]] status found
+    list $status [lmap k {0 1 2 3} {dict get $found node_total_${k}_ff}] [dict get $found node_diff_ff]
+} -result {0 {29.1790 29.6790 29.6790 29.1790} 0.0000}
 
 cleanupTests

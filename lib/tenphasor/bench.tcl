@@ -256,7 +256,8 @@ proc ::tenphasor::bench::Extract {base} {
     set correctors [Correctors]
 
     # Layout present and newer than its sources
-    set sources [list design/quad_gen.tcl {*}[lsort [glob -nocomplain layout/*.tcl]]]
+    set sources [list design/quad_gen.tcl lib/tenphasor/layout.tcl lib/tenphasor/record.tcl \
+        {*}[lsort [glob -nocomplain layout/*.tcl]]]
     foreach cell $correctors {
         set gds [file join build gds $cell.gds]
         if {![file isfile $gds]} {

@@ -21,8 +21,14 @@ proc ::tenphasor::layout::main {arguments} {
     set record_path [file normalize [dict get $given record]]
     set out [file normalize [dict get $given out]]
 
-    # The record is read here first, so a bad one stops before Magic starts.
-    ::tenphasor::record::read_file $record_path
+    # The record is read here first, so a bad one stops before Magic starts,
+    # as does a device wider than the corrector frame holds.
+    set record [::tenphasor::record::read_file $record_path]
+    namespace eval ::tplayout {}
+    source [file join $root layout corrector.tcl]
+    if {[catch {::tplayout::corrector_fits [::tplayout::corrector_plan $record]} message]} {
+        return -code error -errorcode {TENPHASOR RECORD} "layout: $message"
+    }
 
     if {![info exists ::env(PDK_ROOT)]} {
         return -code error "layout: PDK_ROOT is not set"

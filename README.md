@@ -374,7 +374,8 @@ Magic's wiring capacitances as they are. Nothing is lumped by hand.
 
 The command stops with one line and exit status 1, before any run, if
 `build/gds/tp_quad_corrector.gds` is missing or older than
-`design/quad_gen.tcl` or any `layout/*.tcl` (run `make layout` first), if
+`design/quad_gen.tcl`, `lib/tenphasor/layout.tcl`, `lib/tenphasor/record.tcl`
+or any `layout/*.tcl` (run `make layout` first), if
 `signoff` is not on `PATH`, or if `signoff extract` fails or writes no
 netlist, in which case its last line is passed on. It never falls back to
 the schematic. `-extracted` works with `-sweep`, `-mc`, `-param` and
@@ -387,34 +388,37 @@ The schematic grid and the grid with extracted correctors were both run at
 (`tenphasor bench -sweep -f 470e6,665e6,860e6 -jobs 8 -record NAME`, with and
 without `-extracted`; `runs/phase_grid_schematic.csv` and
 `runs/phase_grid_extracted.csv`). The schematics of the cells are the same in
-both, so the difference is the corrector's wiring, 19.4 to 19.9 fF on each
-node between two correctors. The start record, which locks at 67 of the 69
-points on the schematic, locks at 31 with its wiring:
+both, so the difference is the corrector's wiring, 11.50 to 11.53 fF on each
+node between two correctors with the layout described under Layout. The
+extracted grid was recorded again with that layout (`-jobs 6`). The start
+record, which locks at 67 of the 69 points on the schematic, locks at 52
+with its wiring, against 31 with the first track layout and its 19.4 to
+19.9 fF a node:
 
 | | schematic | extracted correctors |
 | --- | --- | --- |
-| locked points (`period_err_ppm` at most 100) | 67 of 69 | 31 of 69 |
-| unlocked points | 2, both at 860 MHz | 36, at every corner but ff 1.98 V -40 C, most at 665 and 860 MHz, and at ss 1.62 V at 470 MHz as well |
-| runs without figures | none | 2, at ss and sf 1.62 V -40 C and 860 MHz, where one output has a single rising edge in the window |
-| worst `err_max_deg` over the locked points | 22.57 at ff 1.98 V -40 C, 470 MHz | 1.40 at fs 1.98 V 125 C, 470 MHz |
-| duty over the locked points (percent) | 49.21 to 52.21 | 37.54 to 62.11, both at sf 1.62 V -40 C, 470 MHz |
+| locked points (`period_err_ppm` at most 100) | 67 of 69 | 52 of 69 (31 with the track layout) |
+| unlocked points | 2, both at 860 MHz | 17: 14 at 860 MHz, at every corner but tt, ff, fs and sf at 1.98 V and ff at 1.62 V, 125 C, and ss 1.62 V at both temperatures and sf 1.62 V -40 C at 665 MHz |
+| runs without fit figures | none | 1, at ss 1.62 V 125 C and 860 MHz, where lo180 has no fundamental |
+| worst `err_max_deg` over the locked points | 22.57 at ff 1.98 V -40 C, 470 MHz | 2.00 at fs 1.98 V 125 C, 665 MHz |
+| duty over the locked points (percent) | 49.21 to 52.21 | 49.88 to 51.51 |
+| lowest swing over the locked points (percent) | 95.67 | 98.22 |
 
 At the two points of the third review:
 
 | figure | tt, schematic | tt, extracted | ss 1.62 V 125 C, schematic | ss 1.62 V 125 C, extracted |
 | --- | --- | --- | --- | --- |
-| `err_max_deg` | 0.1297 | 179.97 | 63.49 | 179.85 |
-| `period_err_ppm` | 0.63 | 1000360 (lo90 at half rate) | 333333 | 3000000 |
-| duty (percent) | 50.94 to 50.94 | 49.82 to 51.11 | 50.33 to 52.21 | 50.49 to 50.56 |
-| `swing_min_pct` | 98.36 | 99.91 | 96.75 | 99.92 |
-| `power_mw` | 8.670 | 8.172 | 5.148 | 4.633 |
-| `spread_deg` | 0.0031 | 0.144 | 120.4 | 0.195 |
+| `err_max_deg` | 0.1297 | 56.66 | 63.49 | 179.83 |
+| `period_err_ppm` | 0.63 | 333333 | 333333 | 1001140 |
+| duty (percent) | 50.94 to 50.94 | 51.05 to 52.06 | 50.33 to 52.21 | 49.76 to 51.83 |
+| `swing_min_pct` | 98.36 | 98.67 | 96.75 | 99.73 |
+| `power_mw` | 8.670 | 8.608 | 5.148 | 4.788 |
+| `spread_deg` | 0.0031 | 97.74 | 120.4 | 0.286 |
 
-At tt lo90 settles at half the input rate, so the sine fit prints no figures
-there. The grids do not show which corrector of the cascade loses the lock
-first. At ff 1.98 V -40 C and 470 MHz, where the schematic's pair duties
-split and its rising edges read 22.57 degrees, the extracted correctors lock
-with 0.048 degrees and duties of 50.30 to 50.36 percent.
+The grids do not show which corrector of the cascade loses the lock first.
+At ff 1.98 V -40 C and 470 MHz, where the schematic's pair duties split and
+its rising edges read 22.57 degrees, the extracted correctors lock with
+1.90 degrees and duties of 50.32 to 50.35 percent.
 
 ## Output stage
 
@@ -526,68 +530,127 @@ errors cancel at either step.
 
 ## Layout
 
-Each unit inverter is one NMOS and one PMOS from Magic's sky130 generators,
-with a substrate tap under VSS and a well tap under VDD. A set-A inverter is
-four of these units in parallel and the injection inverter three.
+Each unit inverter cell (`tp_inv_l`, `tp_inv_s`, `tp_inv_c`) is one NMOS and
+one PMOS from Magic's sky130 generators, with a substrate tap under VSS and
+a well tap under VDD. A gate shorter than 0.27 um gets a poly pad around its
+contact. The unit cells are signed off on their own and stand for one unit
+of the schematic.
 
-The corrector `tp_quad_corrector` has two rows of units mirrored about a
-shared VSS rail. Phases 0 and 1 are driven from the upper row and 2 and 3
-from the lower one. Each row starts with the injection units of its two
-phases, one of each in turn, followed by the set-A and set-B units.
+### Corrector
 
-Every phase has two tracks on metal 3. Its boundary track carries the input
-from the left edge over the injection units and, after them, the output to
-the right edge, where the next corrector's input continues at the same
-height. Beside it, an inner track collects the outputs of the injection
-units and jogs onto the boundary track once the inputs have ended. All four
-inputs end together and all four inner tracks start together, so the inputs
-have one length and the outputs another. Grounded shields separate the
-phases, and none lies between the two tracks of one phase. Distances are
-from the VSS rail, and the lower half mirrors the upper one with phase k + 2
-in place of k.
+The corrector `tp_quad_corrector` does not place unit cells. Each of its 16
+inverters is drawn as one device pair with as many fingers as the record
+has units, so the four set-A units of an edge share their diffusion and
+their wiring. LVS merges the fingers and the schematic's repeated units
+alike. A device pair has its NMOS next to the channel and its PMOS outside,
+a gate bar joining the fingers in the gap between them, a gate pad at one
+end of the bar and a drain bar on metal 1 over the drain strips. Sources
+reach the taps on local interconnect, so metal 1 over the NMOS is free for
+the two stubs of the inverter, one from the gate pad and one from the first
+drain.
 
-| track | upper half (um) |
+The two rows face a channel on the centre line, which holds the four phase
+lanes on metal 2 with grounded shields between them and the substrate-tap
+rails as its outer shields. Stubs drop from the rows to the lanes on metal 1
+and never pass over the other row. At the left edge the lanes hold:
+
+| lane | height (um) |
 | --- | --- |
-| shield | 0 |
-| phase 0 inner | 0.64 |
-| phase 0 boundary (pins `in0`, `out0`) | 1.28 |
-| shield | 1.92 |
-| phase 1 boundary (pins `in1`, `out1`) | 2.56 |
-| phase 1 inner | 3.20 |
-| shield | 4.30 |
+| rail over the upper substrate tap (VSS) | 2.73 to 3.07 |
+| phase 1 (`in1`) | 2.10 |
+| shield | 1.40 |
+| phase 0 (`in0`) | 0.70 |
+| shield (VSS pin) | 0 |
+| phase 2 (`in2`) | -0.70 |
+| shield | -1.40 |
+| phase 3 (`in3`) | -2.10 |
+| rail over the lower substrate tap (VSS) | -3.07 to -2.73 |
 
-Each unit reaches the tracks through its own metal-2 stubs. A stub that
-reads a track in the other half crosses the VSS rail and couples to the gate
-of the unit below it in the other row, so the order of the set-A and set-B
-units decides which phase nets couple, and by how much. The order in
-`layout/corrector.tcl`, the heights of the tracks and shields and the stub
-extension below were chosen by a search that drew each candidate, extracted
-it in Magic and kept changes that lowered the larger of the two symmetry
-spreads. The search itself is not part of the project. It holds for four set-A units, one set-B unit and three
-injection units. Other unit counts fall back to the two phases of a row in
-turn, which the symmetry rows then judge. The output stubs of phases 0 and 2
-run on 0.8 um past their pins, because their tracks lie next to the pins and
-their nets would otherwise carry less metal than those of phases 1 and 3.
+Lanes are 0.14 um wide at a pitch of 0.70 um. The row frame is fixed for
+NMOS up to 0.50 um and PMOS up to 1.30 um wide, so every sizing has the same
+height, rails and lanes and correctors of different sizings abut.
+`tenphasor layout` stops with exit status 2 on a record with a wider device.
 
-With the committed record the corrector is 36.90 um wide, and its outer
-shields make it 8.94 um high. signoff counts 332.6 um2, against 262.5 um2 for
-the first layout. Its wiring
-and the symmetry figures, from `signoff extract signoff/quad_gen.toml
-tp_quad_corrector` and `tenphasor symmetry`, before and after:
+From the left the cell has an injection section, two group regions each
+followed by a twist, and the right edge:
 
-| net | first layout (fF) | this layout (fF) |
+- The injection section holds the four set-C inverters, phases 0 and 1 in
+  the upper row and their mirror images, phases 2 and 3, in the lower one.
+  The inverter of the phase on the outer lane is flipped, so that both gate
+  pads face each other, and its drain bar runs on past both pads to its
+  stub. Every input lane ends at the same place and every output lane
+  starts at the same place. The outer inverter's gate bar and the inner
+  inverter's drain bar run on as dummies for as long as the other side's
+  extra wiring, less the difference in stub length between the two lanes.
+- A group region holds, in the upper row, the set-A and set-B inverters
+  that drive the phase on the upper inner lane, and in the lower row the
+  group of the opposite phase, turned by a half turn about a point on the
+  centre line. The half turn is chosen as near the middle as keeps every
+  lower stub 0.40 um from every upper one. The two regions hold groups 0
+  and 2, then 1 and 3.
+- A twist moves every phase to the lane the phase before it had. The two
+  outer phases wait on the shield lanes while the two inner ones cross the
+  centre, and the shield lanes are grounded again just after it.
+
+So the second region and twist are copies of the first shifted by one
+phase, and within a region the half turn maps phase k onto k + 2. Every
+phase then sees the same devices, stubs and lanes, with one long and one
+short lane move in the twists, except in the injection section, which
+cannot be a copy because every input comes in before any output leaves.
+After two twists the outputs leave on the mirror image of the input lanes
+(`out0` on the lane of `in2`), so the cascade mirrors every second
+corrector about its centre line and its lanes run on continuously.
+
+With the committed record the corrector is 32.86 um wide and 13.10 um high,
+and signoff counts 445.7 um2, against 332.6 um2 for the track layout. Its
+wiring from `signoff extract signoff/quad_gen.toml tp_quad_corrector` and
+`tenphasor symmetry`, against the track layout:
+
+| figure | track layout (fF) | this layout (fF) |
 | --- | --- | --- |
-| `in0`, `in1`, `in2`, `in3` | 1.93, 2.92, 1.93, 2.92 | 2.67, 2.97, 2.68, 2.95 |
-| `out0`, `out1`, `out2`, `out3` | 19.04, 17.63, 19.07, 17.59 | 16.75, 16.96, 16.83, 16.98 |
-| `out0`-`out2`, `out1`-`out3` | 5.21, 3.53 | 2.95, 2.68 |
-| `out0`-`out1`, `out1`-`out2`, `out2`-`out3`, `out3`-`out0` | 1.98, 1.33, 1.89, 1.48 | 2.43, 2.32, 2.49, 2.32 |
-| `cap_diff_ff` | 1.4812 | 0.3032 |
-| `couple_diff_ff` | 1.6822 | 0.3155 |
+| `in0`, `in1`, `in2`, `in3` | 2.67, 2.97, 2.68, 2.95 | 1.92, 1.90, 1.92, 1.90 |
+| `out0`, `out1`, `out2`, `out3` | 16.75, 16.96, 16.83, 16.98 | 9.59, 9.63, 9.61, 9.60 |
+| nodes, ground (`node_K_ff`) | 19.42, 19.93, 19.51, 19.93 | 11.51, 11.53, 11.53, 11.50 |
+| nodes, total (`node_total_K_ff`) | 29.24, 29.66, 29.38, 29.77 | 16.42, 16.33, 16.32, 16.36 |
+| `cap_diff_ff` | 0.3032 | 0.0444 |
+| `couple_diff_ff` | 0.3155 | 0.1928 |
+| `node_diff_ff` | 0.5125 | 0.0315 |
 
-A node between two correctors, an output and the next input, now carries
-19.42 to 19.93 fF of wiring to ground, against 20.51 to 21.00 fF before. Correctors abut
-left to right, and the output tracks of one stage become the input tracks of
-the next.
+The coupling spread comes from the injection section, where the gate stubs
+of phases 0 and 1 run side by side and the outer drain bar passes the inner
+gate bar (0.158 fF between `in0` and `in1`, 0.175 fF between `in0` and
+`out1`, and 0.193 fF across the adjacent output pairs).
+
+A lane of 32.5 um between two shields carries about 4.2 fF of the node, so
+the devices, their bars and the stubs carry the other 7.3 fF. In the track
+layout the metal-3 tracks carried 6.8 to 7.1 fF, the unit cells' own wiring
+about 9.7 fF and the stubs 2.6 to 3.4 fF.
+
+### Sizings and unit counts
+
+`tclsh layout/corrector_nodes.tcl` draws the corrector for each sizing of
+the sizing study in a scratch copy (`build/corrector_nodes/NAME`), runs
+signoff's DRC on every cell, extracts the corrector with signoff and reads
+`tenphasor symmetry`. It writes `runs/corrector_nodes.csv`, and with
+`-counts` does the same at the committed sizes for set A at 2 to 4 units,
+set B at 1 to 2 and set C at 2 to 4 (`runs/corrector_counts.csv`). A step
+that fails marks its row and makes the script exit 1. Ground and total are
+per node (out k plus in k of one cell), and "track" gives the largest
+figure of the track layout at the same sizing.
+
+| sizing (set A / set B / set C, units Wn/Wp L) | ground, track (fF) | ground, this (fF) | total, track (fF) | total, this (fF) | cap / couple / node diff (fF) |
+| --- | --- | --- | --- | --- | --- |
+| committed: 4 0.42/0.84 L 0.30 / 1 0.49/0.98 L 0.30 / 3 0.48/0.96 L 0.40 | 19.93 | 11.50 to 11.53 (0.58) | 29.77 | 16.32 to 16.42 (0.55) | 0.044 / 0.193 / 0.032 |
+| stage 1: 3 0.42/0.84 L 0.20 / 1 0.42/0.84 L 0.60 / 3 0.48/0.96 L 0.30 | 16.93 | 10.49 to 10.51 (0.62) | 25.29 | 15.09 to 15.21 (0.60) | 0.040 / 0.206 / 0.017 |
+| stage 2: 3 0.42/0.84 L 0.20 / 1 0.42/0.84 L 0.60 / 2 0.48/0.96 L 0.35 | 15.24 | 9.99 to 10.01 (0.66) | 22.94 | 14.53 to 14.64 (0.64) | 0.029 / 0.205 / 0.022 |
+| stage 3: 3 0.42/1.26 L 0.20 / 1 0.42/0.84 L 0.40 / 2 0.48/0.96 L 0.30 | 15.61 | 9.98 to 10.01 (0.64) | 23.49 | 14.58 to 14.69 (0.63) | 0.033 / 0.213 / 0.030 |
+| stage 4: 4 0.42/1.26 L 0.33 / 1 0.42/0.84 L 0.50 / 3 0.48/0.96 L 0.35 | 20.67 | 11.93 to 11.96 (0.58) | 30.87 | 16.81 to 16.90 (0.55) | 0.045 / 0.196 / 0.031 |
+
+The track-layout figures come from that layout's own extraction at each
+sizing, which is not kept in `runs/`. Over
+the 18 unit counts the nodes carry 8.90 to 12.31 fF to ground and the three
+spreads stay at or under 0.050, 0.195 and 0.059 fF, and every cell passes
+DRC and LVS.
 
 The output stage `tp_out_stage` is one row of single-finger devices, with
 the NMOS on the VSS rail at the bottom edge and the PMOS under the VDD rail,
@@ -637,12 +700,26 @@ d from 0 to 3. Adjacent and opposite pairs are never compared.
 capacitance within a group, and `couple_diff_ff` the largest spread of the
 coupling within a class.
 
+Inputs and outputs are judged apart, but an asymmetry that both share adds
+up on the node between two abutting correctors, where out k of one meets
+in k of the next. When the ports hold both an `in` and an `out` group, the
+command sums the ground capacitance of out k and in k for each phase, as if
+the cell abutted its own copy, and `node_diff_ff` is the spread of the four
+sums. A capacitor from out k to in k lies within the node and is not
+counted. For example, in0 and out0 each 0.3 fF heavier read 0.3 fF in
+`cap_diff_ff` and 0.6 fF in `node_diff_ff`
+(`tests/cases/symmetry_node_same.spice`). A generator with only `lo0` to
+`lo270` prints no node lines.
+
 | figure | meaning |
 | --- | --- |
 | `cap_NET_ff` | capacitance of a phase net to ground, in port order |
 | `couple_A_B_ff` | capacitance between two phase nets, 0 where no capacitor joins them |
 | `cap_diff_ff` | largest spread of ground capacitance within a group |
 | `couple_diff_ff` | largest spread of coupling within a class of pairs |
+| `node_K_ff` | ground capacitance of out K and in K together (K from 0 to 3) |
+| `node_total_K_ff` | `node_K_ff` plus every coupling of out K or in K to another phase net, one between out K and in K counted once |
+| `node_diff_ff` | spread of the four node figures |
 
 The command judges no limit and exits 0 whenever it has measured. A value
 is a number with an optional scale letter (f, p, n, u or m) and an optional
@@ -655,13 +732,15 @@ The first corrector layout (`tests/fixtures/tp_quad_corrector_first_layout.spice
 puts 19.04 and 19.07 fF on out0 and out2 against 17.63 and 17.59 fF on out1
 and out3, so `cap_diff_ff` reads 1.4812. Its opposite pairs couple with
 5.21 fF (out0-out2) and 3.53 fF (out1-out3), and `couple_diff_ff` reads
-1.6822.
+1.6822. Its nodes carry 20.98, 20.56, 21.00 and 20.51 fF, and
+`node_diff_ff` reads 0.4923.
 
 signoff runs the command on its own extraction of the corrector as the bench
 `symmetry` (`$SIGNOFF_NETLIST`, once, since the extraction does not change
-with the corner), and the rows `phase_net_cap_diff` and
-`phase_net_coupling_diff` hold the two spreads at 0.45 fF. At about 0.65
-degrees per fF on the last corrector's outputs (third review, T3) that keeps
-the implied error under 0.3 degrees. The current corrector reads 0.3032 and
-0.3155 fF. The out0 figure, 16.7546 fF, is the sum of the two capacitors
-from out0 to VDD (4.8579 fF) and to VSS (11.8967 fF) in the extracted file.
+with the corner), and the rows `phase_net_cap_diff`,
+`phase_net_coupling_diff` and `phase_node_cap_diff` hold the three spreads
+at 0.45 fF. At about 0.65 degrees per fF on the last corrector's outputs
+(third review, T3) that keeps the implied error under 0.3 degrees. The
+current corrector reads 0.0444, 0.1928 and 0.0315 fF. The out0 figure,
+9.5891 fF, is the sum of the two capacitors from out0 to VDD (1.6915 fF) and
+to VSS (7.8975 fF) in the extracted file.
