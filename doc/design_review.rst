@@ -163,3 +163,44 @@ Fourth review
      - high
      - The corrector is redrawn for less wiring by a rule that holds for any unit counts. Each inverter is one multi-finger device pair with shared diffusion in place of separate unit cells, so a node has four drain stubs and four gate stubs instead of 24 stubs. The phase lanes run on metal 2 in a channel between the rows, at 0.70 um pitch with a grounded shield between phases, and the stubs drop to them on metal 1 without passing over the other row.
      - ``tclsh layout/corrector_nodes.tcl`` draws, checks (drc through signoff), extracts and measures the five sizings of the sizing study (``runs/corrector_nodes.csv``): each node carries 0.58 to 0.66 of the largest ground capacitance and 0.55 to 0.64 of the largest total of the track layout at the same sizing, and all three symmetry figures stay at 0.2133 fF or less. ``-counts`` does the same for set A at 2 to 4 units, set B at 1 to 2 and set C at 2 to 4 (``runs/corrector_counts.csv``). With the committed record the extracted correctors lock at 52 of the 69 grid points, against 31 before (``runs/phase_grid_extracted.csv``). The candidates' lock on these cells belongs to the per-stage cells and the sizing study (not built yet).
+
+Review of the lighter corrector layout
+--------------------------------------
+
+The redrawn corrector (C4) was given, with the requirements, to a reviewer who had no part in it, who worked cases on scratch copies of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - signoff extracts the corrector with capacitance only (``parasitics`` is left at ``"c"``), so no wiring or contact resistance reaches the benches. With ``parasitics = "rc"`` on ``tp_quad_corrector`` the capacitances stay the same and 2082 resistors are added, about 300 ohm from each NMOS source and 450 ohm from each PMOS source to its pin, and 400 to 770 ohm from device terminals to the output pins. The start record then loses lock at ff, 1.62 V, 125 C and fs, 1.98 V, 125 C at 860 MHz, which lock with capacitance only (0.17 and 0.90 degrees), and still loses it at ff, 1.62 V, 125 C with the supply resistors shorted.
+     - high
+     - Not fixed here. The lock and error rows are judged on a C-only extraction, which the run-time budget assumed. The sizing study must judge its candidates with resistance as well and decide whether signoff extracts the corrector with ``"rc"``, and the layout can cut series resistance on the gate bars and source straps.
+     - Not covered yet: the sizing study (not built yet).
+   * - W2
+     - The record accepts any gate length, but the unit cells put their metal-1 straps and pads at fixed places, so at L 0.80 and 1.0 ``tp_inv_l``, ``tp_inv_s`` and ``tp_inv_c`` failed m1.2 in KLayout and met1.2 in Magic. The layout before this change failed the same way.
+     - medium
+     - A gate longer than 0.30 um widens the unit cell by the difference and moves its straps and pads with the contacts.
+     - DRC and LVS through signoff on scratch records with every set at L 0.15, 0.30, 0.70, 0.80 and 1.00 all passed; these one-off runs are not kept in ``runs/``.
+   * - W3
+     - A record whose set C equals set A or set B draws no ``tp_inv_c``, while ``signoff/quad_gen.toml`` lists it, so DRC stops on the missing ``build/gds/tp_inv_c.gds`` (for example all three sets at one unit, L 0.15, 0.42/0.42).
+     - low
+     - Not fixed here. The cell list of the configuration follows the committed record.
+     - Not covered yet.
+   * - W4
+     - Phases k and k + 2 are equal only within a region, whose two edges face different neighbours. With one unit in every set the half turn moves 1.65 um off the middle, and the spreads read 0.097, 0.236 and 0.124 fF against at most 0.050, 0.195 and 0.059 fF over the counts of the sizing study.
+     - low
+     - The README says which phases are equal by construction. ``corrector_nodes.tcl -counts`` also runs one and eight units in every set.
+     - ``runs/corrector_counts.csv`` (rows ``a1_b1_c1`` and ``a8_b8_c8``), all under 0.45 fF.
+   * - W5
+     - The track-layout figures of stages 1 to 3 in the README's sizing table come from layouts that failed DRC (licon.8 at L 0.20).
+     - low
+     - The README says so.
+     - README, "Sizings and unit counts".
+

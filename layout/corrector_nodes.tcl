@@ -100,8 +100,8 @@ proc ::nodes::main {arguments} {
     set output [expr {$counts ? "corrector_counts" : "corrector_nodes"}]
     set base [::tenphasor::record::read_file [file join $root design quad_gen.tcl]]
 
-    # With -counts, every unit count the sizing study may use, at the
-    # committed sizes
+    # With -counts, every unit count the sizing study may use at the
+    # committed sizes, and the least and most the record allows
     set cases {}
     if {$counts} {
         lassign [dict get $sizings committed] a b c
@@ -112,6 +112,10 @@ proc ::nodes::main {arguments} {
                         [lreplace $a 0 0 $units_a] [lreplace $b 0 0 $units_b] [lreplace $c 0 0 $units_c]]
                 }
             }
+        }
+        foreach units {1 8} {
+            lappend cases a${units}_b${units}_c${units} [list \
+                [lreplace $a 0 0 $units] [lreplace $b 0 0 $units] [lreplace $c 0 0 $units]]
         }
     } else {
         set cases $sizings

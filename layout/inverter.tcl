@@ -41,8 +41,15 @@ proc ::tplayout::inverter {name size geometry} {
     erase *
     snap internal
 
+    # A gate longer than 0.30 um widens the cell on both sides, so that the
+    # straps and pads keep their distance from the contacts.
+    set delta [expr {max(0.0, ($l - 0.30) / 2.0)}]
+    set width [expr {$width + 2 * $delta}]
+    set xc [expr {$center + $delta}]
+    lset in_pad 1 [expr {[lindex $in_pad 1] + $delta}]
+    set out_pad [lmap x $out_pad {expr {$x + 2 * $delta}}]
+
     # devices
-    set xc $center
     set common [list l $l nf 1 guard 0 topc 0 botc 0]
     device nfet xn $xc [expr {$yn0 + $wn / 2.0}] [concat w $wn $common]
     device pfet xp $xc [expr {$yp0 + $wp / 2.0}] [concat w $wp $common]
@@ -60,11 +67,11 @@ proc ::tplayout::inverter {name size geometry} {
     rect mcon [expr {$mcon_x - 0.085}] $pcy0 [expr {$mcon_x + 0.085}] [expr {$pcy0 + $rule(pc_size)}]
 
     # source straps to the rails, drain strap between the devices
-    set src0 [expr {$xc - 0.41}]
-    set src1 [expr {$xc - 0.18}]
+    set src0 [expr {$xc - 0.41 - $delta}]
+    set src1 [expr {$xc - 0.18 - $delta}]
     rect m1 $src0 0 $src1 [expr {$yn0 + $wn}]
     rect m1 $src0 $yp0 $src1 $height
-    rect m1 [expr {$xc + 0.18}] $yn0 [expr {$xc + 0.41}] [expr {$yp0 + $wp}]
+    rect m1 [expr {$xc + 0.18 + $delta}] $yn0 [expr {$xc + 0.41 + $delta}] [expr {$yp0 + $wp}]
 
     # substrate tap under VSS, well tap under VDD
     rect psd 0 0 $width $rule(tap_half)

@@ -533,7 +533,8 @@ errors cancel at either step.
 Each unit inverter cell (`tp_inv_l`, `tp_inv_s`, `tp_inv_c`) is one NMOS and
 one PMOS from Magic's sky130 generators, with a substrate tap under VSS and
 a well tap under VDD. A gate shorter than 0.27 um gets a poly pad around its
-contact. The unit cells are signed off on their own and stand for one unit
+contact, and a gate longer than 0.30 um widens the cell by the difference so
+that the straps and pads keep their distance from the contacts. The unit cells are signed off on their own and stand for one unit
 of the schematic.
 
 ### Corrector
@@ -593,10 +594,12 @@ followed by a twist, and the right edge:
   centre, and the shield lanes are grounded again just after it.
 
 So the second region and twist are copies of the first shifted by one
-phase, and within a region the half turn maps phase k onto k + 2. Every
-phase then sees the same devices, stubs and lanes, with one long and one
-short lane move in the twists, except in the injection section, which
-cannot be a copy because every input comes in before any output leaves.
+phase, and within a region the half turn maps phase k onto k + 2. Phase k
+and phase k + 1 then see the same devices, stubs and lanes, with one long
+and one short lane move in the twists. Phase k and k + 2 see the same only
+within the region, because one side of it faces the section before and the
+other the twist after it, and the injection section cannot be a copy at
+all, because every input comes in before any output leaves.
 After two twists the outputs leave on the mirror image of the input lanes
 (`out0` on the lane of `in2`), so the cascade mirrors every second
 corrector about its centre line and its lanes run on continuously.
@@ -647,10 +650,14 @@ figure of the track layout at the same sizing.
 | stage 4: 4 0.42/1.26 L 0.33 / 1 0.42/0.84 L 0.50 / 3 0.48/0.96 L 0.35 | 20.67 | 11.93 to 11.96 (0.58) | 30.87 | 16.81 to 16.90 (0.55) | 0.045 / 0.196 / 0.031 |
 
 The track-layout figures come from that layout's own extraction at each
-sizing, which is not kept in `runs/`. Over
-the 18 unit counts the nodes carry 8.90 to 12.31 fF to ground and the three
-spreads stay at or under 0.050, 0.195 and 0.059 fF, and every cell passes
-DRC and LVS.
+sizing, which is not kept in `runs/`. At L 0.20 that layout's cells did not
+pass DRC (licon.8 on the gate contacts), so its figures for stages 1 to 3
+come from layouts that were not clean. Over the 18 unit counts the nodes
+carry 8.90 to 12.31 fF to ground, the three spreads stay at or under 0.050,
+0.195 and 0.059 fF, and every cell passes DRC and LVS. The spreads grow at
+the ends of the range the record allows, because the region then holds few
+or many fingers against the same edges: with one unit in every set they read
+0.097, 0.236 and 0.124 fF, and with eight 0.115, 0.209 and 0.096 fF.
 
 The output stage `tp_out_stage` is one row of single-finger devices, with
 the NMOS on the VSS rail at the bottom edge and the PMOS under the VDD rail,
