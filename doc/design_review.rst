@@ -162,7 +162,7 @@ Fourth review
      - The track layout put 14 to 21 fF of wiring on each node between two cells, against 15 fF lumped, and its fallback unit order for counts other than 4, 1 and 3 gave coupling spreads of 0.72 to 1.35 fF. Drawn and extracted, every candidate found with lumped wiring lost lock at ss and sf, 1.62 V, 860 MHz. The four-stage candidate locked at all 69 points only with every extracted capacitance scaled to 0.8, or to 0.9 with the two-inverter chain.
      - high
      - The corrector is redrawn for less wiring by a rule that holds for any unit counts. Each inverter is one multi-finger device pair with shared diffusion in place of separate unit cells, so a node has four drain stubs and four gate stubs instead of 24 stubs. The phase lanes run on metal 2 in a channel between the rows, at 0.70 um pitch with a grounded shield between phases, and the stubs drop to them on metal 1 without passing over the other row.
-     - ``tclsh layout/corrector_nodes.tcl`` draws, checks (drc through signoff), extracts and measures the five sizings of the sizing study (``runs/corrector_nodes.csv``): each node carries 0.58 to 0.66 of the largest ground capacitance and 0.55 to 0.64 of the largest total of the track layout at the same sizing, and all three symmetry figures stay at 0.2133 fF or less. ``-counts`` does the same for set A at 2 to 4 units, set B at 1 to 2 and set C at 2 to 4 (``runs/corrector_counts.csv``). With the committed record the extracted correctors lock at 52 of the 69 grid points, against 31 before (``runs/phase_grid_extracted.csv``). The candidates' lock on these cells belongs to the per-stage cells and the sizing study (not built yet).
+     - ``tclsh layout/corrector_nodes.tcl`` draws, checks (drc through signoff), extracts and measures the five sizings of the sizing study (``runs/corrector_nodes.csv``): each node carries 0.58 to 0.65 of the largest ground capacitance and 0.55 to 0.63 of the largest total of the track layout at the same sizing, and all three symmetry figures stay at 0.2203 fF or less. ``-counts`` does the same for set A at 2 to 4 units, set B at 1 to 2 and set C at 2 to 4 (``runs/corrector_counts.csv``). With the committed record the extracted correctors lock at 52 of the 69 grid points, against 31 before (``runs/phase_grid_extracted.csv``). The candidates' lock on these cells belongs to the per-stage cells and the sizing study (not built yet).
 
 Review of the lighter corrector layout
 --------------------------------------
@@ -194,7 +194,7 @@ The redrawn corrector (C4) was given, with the requirements, to a reviewer who h
      - Not fixed here. The cell list of the configuration follows the committed record.
      - Not covered yet.
    * - W4
-     - Phases k and k + 2 are equal only within a region, whose two edges face different neighbours. With one unit in every set the half turn moves 1.65 um off the middle, and the spreads read 0.097, 0.236 and 0.124 fF against at most 0.050, 0.195 and 0.059 fF over the counts of the sizing study.
+     - Phases k and k + 2 are equal only within a region, whose two edges face different neighbours. With one unit in every set the half turn moves 1.65 um off the middle, and the spreads read 0.097, 0.236 and 0.124 fF against at most 0.048, 0.205 and 0.059 fF over the counts of the sizing study.
      - low
      - The README says which phases are equal by construction. ``corrector_nodes.tcl -counts`` also runs one and eight units in every set.
      - ``runs/corrector_counts.csv`` (rows ``a1_b1_c1`` and ``a8_b8_c8``), all under 0.45 fF.

@@ -125,12 +125,14 @@ proc ::tplayout::inverter_columns {device x0 flip} {
     # Sources at even positions counted from the pad side
     set sources {}
     set drains {}
-    foreach x $columns position [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 $nf] {
+    set position 0
+    foreach x $columns {
         if {$position % 2 == 0} {
             lappend sources $x
         } else {
             lappend drains $x
         }
+        incr position
     }
     dict create x0 $x0 x1 $x1 gates $gates sources $sources drains $drains \
         pad $pad drain [lindex $drains 0] left [expr {min($x0, $pad) - 0.135}] \
@@ -211,17 +213,12 @@ proc ::tplayout::draw_inverter {frame device x0 flip orient} {
         orect $orient li [expr {$x - 0.085}] [expr {$low - 0.08}] [expr {$x + 0.085}] [expr {$high + 0.08}]
         orect $orient mcon [expr {$x - 0.085}] [expr {$drain_y - 0.085}] [expr {$x + 0.085}] [expr {$drain_y + 0.085}]
     }
-    set drains [dict get $columns drains]
-    set low [expr {min([lindex $drains 0], [lindex $drains end]) - 0.145}]
-    set high [expr {max([lindex $drains 0], [lindex $drains end]) + 0.145}]
-    if {[dict exists $device drain_beyond]} {
-        if {$flip} {
-            set low [expr {$low - [dict get $device drain_beyond]}]
-        } else {
-            set high [expr {$high + [dict get $device drain_beyond]}]
-        }
+    set reached [dict get $columns drains]
+    if {[dict exists $device drain_to]} {
+        lappend reached [dict get $device drain_to]
     }
-    orect $orient m1 $low [expr {$drain_y - 0.115}] $high [expr {$drain_y + 0.115}]
+    orect $orient m1 [expr {[tcl::mathfunc::min {*}$reached] - 0.145}] [expr {$drain_y - 0.115}] \
+        [expr {[tcl::mathfunc::max {*}$reached] + 0.145}] [expr {$drain_y + 0.115}]
     return $columns
 }
 
@@ -312,11 +309,13 @@ proc ::tplayout::corrector {record} {
     # on as far as the outer one is carried to its stub, less the longer
     # stub of the inner lane.
     set reach_gap [expr {[dict get $right_device reach] - 0.32}]
-    set far [expr {max([lindex [dict get $left drains] 0], [lindex [dict get $left drains] end])}]
+    set far [tcl::mathfunc::max {*}[dict get $left drains]]
     set carried_drain [expr {$out_outer - $far}]
     set stub_gap [expr {abs([dict get $lane_of $outer]) - abs([dict get $lane_of $inner])}]
     dict set left_device bar_beyond $reach_gap
-    dict set right_device drain_beyond [expr {max(0.0, $carried_drain - $stub_gap)}]
+    dict set left_device drain_to $out_outer
+    dict set right_device drain_to [expr {[tcl::mathfunc::max {*}[dict get $right drains]] \
+        + max(0.0, $carried_drain - $stub_gap)}]
     set in_end [expr {$right_pad + 0.16}]
     set out_start [expr {$in_end + 0.14}]
 
@@ -333,10 +332,6 @@ proc ::tplayout::corrector {record} {
             }
         }
 
-        # Outer drain bar runs on to its stub past both gate pads
-        set drains [dict get $left drains]
-        orect $orient m1 [expr {min([lindex $drains 0], [lindex $drains end]) - 0.145}] [expr {$drain_y - 0.115}] \
-            [expr {$out_outer + 0.145}] [expr {$drain_y + 0.115}]
 
         drop $orient [dict get $left pad] $pad_y $y_outer
         drop $orient [dict get $right pad] $pad_y $y_inner
@@ -348,7 +343,7 @@ proc ::tplayout::corrector {record} {
         dict set carried $y out$k
         dict set start $y $out_start
     }
-    set x [expr {max([dict get $right right], [dict get $right x1] + [dict get $right_device drain_beyond] + 0.20, $out_inner + $stub_pitch)}]
+    set x [expr {max([dict get $right right], [dict get $right_device drain_to] + 0.345, $out_inner + $stub_pitch)}]
 
     # Two group regions, each followed by a twist that moves every phase one
     # lane on: phase k takes the lane phase k - 1 had.
@@ -418,7 +413,6 @@ proc ::tplayout::draw_region {frame plan x carried} {
             set upper $k
         }
     }
-    set lower [expr {($upper + 2) % 4}]
 
     # upper row
     set members [dict get $plan groups $upper]
@@ -470,7 +464,7 @@ proc ::tplayout::draw_region {frame plan x carried} {
         set right [expr {$right + $shift}]
     }
 
-    foreach {orient group offset} [list {1 1 0} $upper 0 [list -1 -1 [expr {2 * $centre}]] $lower 2] {
+    foreach {orient offset} [list {1 1 0} 0 [list -1 -1 [expr {2 * $centre}]] 2] {
         lassign $orient sx sy
         foreach item $placed {
             lassign $item device x0 cols

@@ -5,7 +5,7 @@ package require Tcl 8.6
 package require tenphasor::cli
 
 namespace eval ::tenphasor::symmetry {
-    namespace export read_netlist sums differences nodes totals main
+    namespace export read_netlist sums differences nodes main
 
     variable options {
         netlist {path ""}
@@ -267,9 +267,10 @@ proc ::tenphasor::symmetry::differences {groups figures} {
     list $cap_diff $couple_diff
 }
 
-# Ground capacitance of each node that out k of one cell forms with in k of
-# the next, for a cell abutting its own copy, in phase order. Empty unless
-# the ports hold both an in and an out group.
+# Each node that out k of one cell forms with in k of the next, for a cell
+# abutting its own copy, in phase order, as {ground total}. The total adds
+# every coupling of out k or in k to another phase net, one between out k
+# and in k counted once. Empty unless the ports hold an in and an out group.
 proc ::tenphasor::symmetry::nodes {groups figures} {
     set ground [dict get $figures ground]
     set found [dict create]
@@ -283,27 +284,14 @@ proc ::tenphasor::symmetry::nodes {groups figures} {
     # A capacitor from out k to in k lies within the node, and one from out k
     # to in j is coupling, so neither is in the ground figures summed here.
     lmap input [dict get $found in] output [dict get $found out] {
-        expr {[dict get $ground $input] + [dict get $ground $output]}
-    }
-}
-
-# Each node's ground capacitance plus every coupling of its out k or in k to
-# another phase net, a capacitor between out k and in k counted once
-proc ::tenphasor::symmetry::totals {groups figures nodes} {
-    if {[llength $nodes] == 0} {
-        return {}
-    }
-    foreach group $groups {
-        set found([string range [lindex $group 0] 0 end-1]) $group
-    }
-    lmap input $found(in) output $found(out) ground $nodes {
-        set total $ground
+        set node [expr {[dict get $ground $input] + [dict get $ground $output]}]
+        set total $node
         dict for {pair value} [dict get $figures coupling] {
             if {$input in $pair || $output in $pair} {
                 set total [expr {$total + $value}]
             }
         }
-        set total
+        list $node $total
     }
 }
 
@@ -328,17 +316,15 @@ proc ::tenphasor::symmetry::main {arguments} {
     puts [format "cap_diff_ff = %.4f" $cap_diff]
     puts [format "couple_diff_ff = %.4f" $couple_diff]
     if {[llength $nodes] > 0} {
-        set k 0
-        foreach value $nodes {
-            puts [format "node_%d_ff = %.4f" $k $value]
-            incr k
+        foreach which {0 1} format {"node_%d_ff = %.4f" "node_total_%d_ff = %.4f"} {
+            set k 0
+            foreach node $nodes {
+                puts [format $format $k [lindex $node $which]]
+                incr k
+            }
         }
-        set k 0
-        foreach value [totals [dict get $reading groups] $figures $nodes] {
-            puts [format "node_total_%d_ff = %.4f" $k $value]
-            incr k
-        }
-        set node_diff [expr {[::tcl::mathfunc::max {*}$nodes] - [::tcl::mathfunc::min {*}$nodes]}]
+        set grounds [lmap node $nodes {lindex $node 0}]
+        set node_diff [expr {[::tcl::mathfunc::max {*}$grounds] - [::tcl::mathfunc::min {*}$grounds]}]
         puts [format "node_diff_ff = %.4f" $node_diff]
     }
 }

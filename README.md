@@ -645,19 +645,19 @@ figure of the track layout at the same sizing.
 | --- | --- | --- | --- | --- | --- |
 | committed: 4 0.42/0.84 L 0.30 / 1 0.49/0.98 L 0.30 / 3 0.48/0.96 L 0.40 | 19.93 | 11.50 to 11.53 (0.58) | 29.77 | 16.32 to 16.42 (0.55) | 0.044 / 0.193 / 0.032 |
 | stage 1: 3 0.42/0.84 L 0.20 / 1 0.42/0.84 L 0.60 / 3 0.48/0.96 L 0.30 | 16.93 | 10.49 to 10.51 (0.62) | 25.29 | 15.09 to 15.21 (0.60) | 0.040 / 0.206 / 0.017 |
-| stage 2: 3 0.42/0.84 L 0.20 / 1 0.42/0.84 L 0.60 / 2 0.48/0.96 L 0.35 | 15.24 | 9.99 to 10.01 (0.66) | 22.94 | 14.53 to 14.64 (0.64) | 0.029 / 0.205 / 0.022 |
-| stage 3: 3 0.42/1.26 L 0.20 / 1 0.42/0.84 L 0.40 / 2 0.48/0.96 L 0.30 | 15.61 | 9.98 to 10.01 (0.64) | 23.49 | 14.58 to 14.69 (0.63) | 0.033 / 0.213 / 0.030 |
+| stage 2: 3 0.42/0.84 L 0.20 / 1 0.42/0.84 L 0.60 / 2 0.48/0.96 L 0.35 | 15.24 | 9.89 to 9.91 (0.65) | 22.94 | 14.42 to 14.56 (0.63) | 0.033 / 0.211 / 0.019 |
+| stage 3: 3 0.42/1.26 L 0.20 / 1 0.42/0.84 L 0.40 / 2 0.48/0.96 L 0.30 | 15.61 | 9.89 to 9.92 (0.64) | 23.49 | 14.48 to 14.61 (0.62) | 0.038 / 0.220 / 0.024 |
 | stage 4: 4 0.42/1.26 L 0.33 / 1 0.42/0.84 L 0.50 / 3 0.48/0.96 L 0.35 | 20.67 | 11.93 to 11.96 (0.58) | 30.87 | 16.81 to 16.90 (0.55) | 0.045 / 0.196 / 0.031 |
 
 The track-layout figures come from that layout's own extraction at each
 sizing, which is not kept in `runs/`. At L 0.20 that layout's cells did not
 pass DRC (licon.8 on the gate contacts), so its figures for stages 1 to 3
 come from layouts that were not clean. Over the 18 unit counts the nodes
-carry 8.90 to 12.31 fF to ground, the three spreads stay at or under 0.050,
-0.195 and 0.059 fF, and every cell passes DRC and LVS. The spreads grow at
+carry 8.79 to 12.20 fF to ground, the three spreads stay at or under 0.048,
+0.205 and 0.059 fF, and every cell passes DRC and LVS. The spreads grow at
 the ends of the range the record allows, because the region then holds few
 or many fingers against the same edges: with one unit in every set they read
-0.097, 0.236 and 0.124 fF, and with eight 0.115, 0.209 and 0.096 fF.
+0.097, 0.236 and 0.124 fF, and with eight 0.107, 0.208 and 0.086 fF.
 
 The output stage `tp_out_stage` is one row of single-finger devices, with
 the NMOS on the VSS rail at the bottom edge and the PMOS under the VDD rail,
