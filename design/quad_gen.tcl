@@ -1,9 +1,12 @@
 # tp_quad_gen sizing record (um), read by tenphasor in a safe interpreter
+set stage {
+    set_a {units 4 l 0.30 wn 0.42 wp 0.84}
+    set_b {units 1 l 0.30 wn 0.49 wp 0.98}
+    set_c {units 3 l 0.40 wn 0.48 wp 0.96}
+}
+
 dict create \
-    stages 6 \
-    set_a {units 4 l 0.30 wn 0.42 wp 0.84} \
-    set_b {units 1 l 0.30 wn 0.49 wp 0.98} \
-    set_c {units 3 l 0.40 wn 0.48 wp 0.96} \
+    stages [lrepeat 6 $stage] \
     out_stage {
         window {wn 1.0 wp 0.42 l 0.15}
         pulse  {wn 3.0 wp 2.0 l 0.15}

@@ -24,16 +24,18 @@ proc ::tplayout::build {record out} {
     # instances through erase, and a changed record then moves the wrong one.
     file delete {*}[glob -nocomplain *.mag]
 
-    foreach cell {tp_inv_l tp_inv_s tp_inv_c} {
-        if {[dict exists $cells $cell]} {
-            inverter $cell [dict get $cells $cell] $geometry
-        }
+    dict for {cell size} $cells {
+        inverter $cell $size $geometry
     }
-    set sizes [dict create tp_quad_corrector [corrector $record]]
+    set sizes [dict create]
+    set correctors [::tenphasor::record::correctors $record]
+    dict for {cell entry} $correctors {
+        dict set sizes $cell [corrector $cell [dict get $entry sizing]]
+    }
     dict set sizes tp_out_stage [dict filter [out_stage $record] key width height]
 
     writeall force
-    foreach cell [concat [dict keys $cells] tp_quad_corrector tp_out_stage] {
+    foreach cell [concat [dict keys $cells] [dict keys $correctors] tp_out_stage] {
         load $cell
         select top cell
         gds write [file join .. gds $cell.gds]

@@ -1,4 +1,4 @@
-# Quadri-phase corrector tp_quad_corrector
+# Quadri-phase corrector, one cell for each corrector sizing
 
 namespace eval ::tplayout {
     # Channel between the two rows, in um. Phase lanes and grounded shields
@@ -61,9 +61,9 @@ proc ::tplayout::corrector_frame {} {
 # holds the four set-C inverters. Each group holds the set-A and set-B
 # inverters that drive one phase, in the order A from k + 1, A from k + 2,
 # B from k + 3.
-proc ::tplayout::corrector_plan {record} {
+proc ::tplayout::corrector_plan {sizing} {
     foreach {set key} {A set_a B set_b C set_c} {
-        set size [dict get $record $key]
+        set size [dict get $sizing $key]
         set inverter($set) [dict create nf [dict get $size units] l [dict get $size l] \
             wn [dict get $size wn] wp [dict get $size wp]]
     }
@@ -250,15 +250,15 @@ proc ::tplayout::segment {var net y x1 x2} {
     lappend segments [list $net $y $x1 $x2]
 }
 
-proc ::tplayout::corrector {record} {
+proc ::tplayout::corrector {cell sizing} {
     variable corrector_lanes
     variable stub_pitch
     set frame [corrector_frame]
     dict with frame {}
-    set plan [corrector_plan $record]
+    set plan [corrector_plan $sizing]
     corrector_fits $plan
 
-    load tp_quad_corrector -silent
+    load $cell -silent
     select top cell
     erase *
     snap internal

@@ -45,12 +45,14 @@ proc ::nodes::read_figures {text} {
     return $found
 }
 
-# The committed record with the three sets replaced
+# The committed record with the three sets replaced in every stage
 proc ::nodes::record {base sets} {
+    set sizing {}
     foreach key {set_a set_b set_c} size $sets {
         lassign $size units l wn wp
-        dict set base $key [dict create units $units l $l wn $wn wp $wp]
+        dict set sizing $key [dict create units $units l $l wn $wn wp $wp]
     }
+    dict set base stages [lrepeat [llength [dict get $base stages]] $sizing]
     return $base
 }
 

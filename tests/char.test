@@ -241,8 +241,8 @@ test char-4.2 {fc halves and G stays when the load doubles from 200 to 400 fF} -
 } -result {200 400 1 1}
 
 test char-4.3 {the same figures without a sizing record and with a different one} -setup {
-    set other [makeFile {dict create stages 6 set_a {units 4 l 1.0 wn 0.42 wp 0.84}
-        set_b {units 1 l 1.0 wn 0.49 wp 0.98} set_c {units 3 l 1.0 wn 0.48 wp 0.96}
+    set other [makeFile {dict create stages [lrepeat 6 {set_a {units 4 l 1.0 wn 0.42 wp 0.84}
+        set_b {units 1 l 1.0 wn 0.49 wp 0.98} set_c {units 3 l 1.0 wn 0.48 wp 0.96}}]
         out_stage {window {wn 1.0 wp 0.42 l 0.15} pulse {wn 3.0 wp 2.0 l 0.15}
         reset {wn 1.0 wp 2.0 l 0.15} drive {wn 3.0 wp 3.5 l 0.15}
         sense {wn 0.42 wp 0.42 l 0.15} hold {wn 0.42 wp 0.42 l 1.0}}} long_record.tcl]

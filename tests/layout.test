@@ -41,12 +41,17 @@ test layout-1.2 {a missing record exits 2 before Magic runs} -setup {
 } -result {2 1 0}
 
 test layout-1.3 {a record under the NMOS minimum exits 2} -setup {
-    set record [makeFile {dict create stages 6 set_a {units 4 l 0.30 wn 0.41 wp 0.84} set_b {units 1 l 0.30 wn 0.49 wp 0.98} set_c {units 3 l 0.40 wn 0.48 wp 0.96}} narrow.tcl]
+    set record [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
+    set sizing [lindex [dict get $record stages] 0]
+    dict set sizing set_a wn 0.41
+    dict set record stages [lreplace [dict get $record stages] 0 0 $sizing]
+    set path [makeFile [list dict create {*}$record] narrow.tcl]
 } -body {
-    lrange [layout_run -record $record -out [file join [temporaryDirectory] narrow]] 0 1
+    set result [layout_run -record $path -out [file join [temporaryDirectory] narrow]]
+    list {*}[lrange $result 0 1] [string match "*stage 1 set_a wn 0.41 is below*" [lindex $result 2]]
 } -cleanup {
     removeFile narrow.tcl
-} -result {2 1}
+} -result {2 1 1}
 
 test layout-2.1 {the committed record gives a GDS for each cell} -setup {
     set out [file join [temporaryDirectory] whole]
@@ -120,7 +125,7 @@ proc netlist_inverters {path} {
 
 test layout-3.1 {the plan draws every inverter of the committed netlist with its unit count as fingers} -body {
     set record [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
-    set plan [::tplayout::corrector_plan $record]
+    set plan [::tplayout::corrector_plan [lindex [dict get $record stages] 0]]
     list [llength [plan_inverters $plan]] \
         [expr {[plan_inverters $plan] eq [netlist_inverters [file join $root cells tp_quad_corrector.spice]]}]
 } -result {16 1}
@@ -142,19 +147,23 @@ test layout-3.3 {a flipped one-finger inverter has its pad and source on the rig
 
 test layout-3.4 {every set of the frame's widest devices fits, and one 0.01 um wider does not} -body {
     set record [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
+    set sizing [lindex [dict get $record stages] 0]
     foreach key {set_a set_b set_c} {
-        dict set record $key wn 0.50
-        dict set record $key wp 1.30
+        dict set sizing $key wn 0.50
+        dict set sizing $key wp 1.30
     }
-    set fits [catch {::tplayout::corrector_fits [::tplayout::corrector_plan $record]}]
-    dict set record set_b wp 1.31
-    set wide [catch {::tplayout::corrector_fits [::tplayout::corrector_plan $record]} message]
+    set fits [catch {::tplayout::corrector_fits [::tplayout::corrector_plan $sizing]}]
+    dict set sizing set_b wp 1.31
+    set wide [catch {::tplayout::corrector_fits [::tplayout::corrector_plan $sizing]} message]
     list $fits $wide $message
 } -result {0 1 {corrector: set B wp 1.31 um is above the 1.30 um the corrector row holds}}
 
 test layout-3.5 {a record wider than the corrector frame exits 2 before Magic runs} -setup {
     set record [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
-    dict set record set_a wn 0.51
+    set stages [dict get $record stages]
+    set sizing [lindex $stages end]
+    dict set sizing set_a wn 0.51
+    dict set record stages [lreplace $stages end end $sizing]
     set path [makeFile [list dict create {*}$record] wide_set_a.tcl]
     set out [file join [temporaryDirectory] wide]
 } -body {
@@ -190,10 +199,12 @@ test layout-4.3 {a missing node figure stops the table reader} -body {
     list [catch {::nodes::read_figures [symmetry_text node_diff_ff]} message] $message
 } -result {1 {no node_diff_ff in the symmetry figures}}
 
-test layout-4.4 {a sizing replaces the three sets and keeps the output stage} -body {
+test layout-4.4 {a sizing replaces the three sets in every stage and keeps the output stage} -body {
     set base [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
     set record [::nodes::record $base {{3 0.20 0.42 1.26} {2 0.40 0.42 0.84} {4 0.30 0.48 0.96}}]
-    list [dict get $record set_a] [dict get $record set_b units] [dict get $record set_c l] \
+    set sizing [lindex [dict get $record stages] end]
+    list [llength [dict get $record stages]] [llength [tenphasor::record::correctors $record]] \
+        [dict get $sizing set_a] [dict get $sizing set_b units] [dict get $sizing set_c l] \
         [expr {[dict get $record out_stage] eq [dict get $base out_stage]}] \
         [catch {tenphasor::record::validate $record}]
-} -result {{units 3 l 0.20 wn 0.42 wp 1.26} 2 0.30 1 0}
+} -result {6 2 {units 3 l 0.20 wn 0.42 wp 1.26} 2 0.30 1 0}

@@ -91,10 +91,17 @@ test topology-2.11 {every case file says what is wrong with it} -body {
     set unmarked
 } -result {}
 
-# Record against netlist
+# Record against netlist, with one set replaced in every stage
+proc uniform {record key device} {
+    dict set record stages [lmap stage [dict get $record stages] {
+        dict replace $stage $key $device
+    }]
+    return $record
+}
+
 test topology-3.1 {a record with fewer set A units flags all eight edges} -body {
     set problems [tenphasor::topology::check [base_corrector] \
-        [dict replace $start set_a {units 3 l 0.30 wn 0.42 wp 0.84}]]
+        [uniform $start set_a {units 3 l 0.30 wn 0.42 wp 0.84}]]
     list [llength $problems] [lindex $problems 0]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] base]
@@ -102,7 +109,7 @@ test topology-3.1 {a record with fewer set A units flags all eight edges} -body 
 
 test topology-3.2 {a record whose set C matches set A expects tp_inv_l on the injection edges} -body {
     tenphasor::topology::check [base_corrector] \
-        [dict replace $start set_c {units 3 l 0.30 wn 0.42 wp 0.84}]
+        [uniform $start set_c {units 3 l 0.30 wn 0.42 wp 0.84}]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] base]
 } -result {{set C edge in0->out0 uses tp_inv_c at lines 42, 43, 44, set C needs tp_inv_l} {set C edge in1->out1 uses tp_inv_c at lines 45, 46, 47, set C needs tp_inv_l} {set C edge in2->out2 uses tp_inv_c at lines 48, 49, 50, set C needs tp_inv_l} {set C edge in3->out3 uses tp_inv_c at lines 51, 52, 53, set C needs tp_inv_l}}

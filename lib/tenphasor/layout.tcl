@@ -26,8 +26,10 @@ proc ::tenphasor::layout::main {arguments} {
     set record [::tenphasor::record::read_file $record_path]
     namespace eval ::tplayout {}
     source [file join $root layout corrector.tcl]
-    if {[catch {::tplayout::corrector_fits [::tplayout::corrector_plan $record]} message]} {
-        return -code error -errorcode {TENPHASOR RECORD} "layout: $message"
+    dict for {cell entry} [::tenphasor::record::correctors $record] {
+        if {[catch {::tplayout::corrector_fits [::tplayout::corrector_plan [dict get $entry sizing]]} message]} {
+            return -code error -errorcode {TENPHASOR RECORD} "layout: $cell: $message"
+        }
     }
 
     if {![info exists ::env(PDK_ROOT)]} {

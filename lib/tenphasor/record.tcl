@@ -4,7 +4,7 @@ package require Tcl 8.6
 package require tenphasor::cli
 
 namespace eval ::tenphasor::record {
-    namespace export read_file validate cells set_cell
+    namespace export read_file validate cells set_cell correctors stage_cells chain netlist_cells
 
     variable default_path design/quad_gen.tcl
     variable set_keys {A set_a B set_b C set_c}
@@ -13,11 +13,11 @@ namespace eval ::tenphasor::record {
     # Lower limits in um. nfet_01v8 has no model under 0.42 um width.
     variable minimum {l 0.15 wn 0.42 wp 0.42}
     variable units_range {1 8}
-    variable stages_range {1 20}
+    variable stages_most 8
 
     # Output stage parts, each with one NMOS and one PMOS size that all its
     # devices share. The layout draws every device as one finger, so widths
-    # stop at 8 um.
+    # stop at 8 um. Chain inverters are held to the same width.
     variable stage_parts {window pulse reset drive sense hold}
     variable stage_width_max 8.0
 }
@@ -93,23 +93,63 @@ proc ::tenphasor::record::CheckInteger {source where value range} {
 proc ::tenphasor::record::validate {record {source "(given)"}} {
     variable set_keys
     variable device_keys
-    variable minimum
     variable units_range
-    variable stages_range
+    variable stages_most
 
-    CheckKeys $source record $record [list stages {*}[dict values $set_keys] out_stage]
-    CheckInteger $source stages [dict get $record stages] $stages_range
+    if {[catch {dict size $record}]} {
+        Fail $source "record is not a dict: \"$record\""
+    }
+    set keys [list stages out_stage]
+    if {[dict exists $record chain]} {
+        lappend keys chain
+    }
+    CheckKeys $source record $record $keys
 
-    foreach key [dict values $set_keys] {
-        set device [dict get $record $key]
-        CheckKeys $source $key $device $device_keys
-        CheckInteger $source "$key units" [dict get $device units] $units_range
-        CheckSizes $source $key $device ""
+    # Stages, each a corrector sizing
+    set stages [dict get $record stages]
+    if {[catch {llength $stages} count]} {
+        Fail $source "stages is not a list"
+    }
+    if {$count == 0} {
+        Fail $source "stages is empty"
+    }
+    if {$count > $stages_most} {
+        Fail $source "stages holds $count sizings, at most $stages_most"
+    }
+    set number 0
+    foreach stage $stages {
+        incr number
+        CheckKeys $source "stage $number" $stage [dict values $set_keys]
+        foreach key [dict values $set_keys] {
+            set device [dict get $stage $key]
+            set where "stage $number $key"
+            CheckKeys $source $where $device $device_keys
+            CheckInteger $source "$where units" [dict get $device units] $units_range
+            CheckSizes $source $where $device ""
+        }
+    }
+
+    # Pre-delay chain. An odd count would invert in1 and in3 and turn a
+    # quarter-period delay into three quarters, besides skewing rise and fall.
+    variable stage_width_max
+    if {[dict exists $record chain]} {
+        set inverters [dict get $record chain]
+        if {[catch {llength $inverters} count]} {
+            Fail $source "chain is not a list"
+        }
+        if {$count % 2} {
+            Fail $source "chain holds $count inverters, an odd count"
+        }
+        set number 0
+        foreach inverter $inverters {
+            incr number
+            CheckKeys $source "chain inverter $number" $inverter {wn wp l}
+            CheckSizes $source "chain inverter $number" $inverter $stage_width_max
+        }
     }
 
     # output stage
     variable stage_parts
-    variable stage_width_max
     set stage [dict get $record out_stage]
     CheckKeys $source out_stage $stage $stage_parts
     foreach part $stage_parts {
@@ -147,42 +187,143 @@ proc ::tenphasor::record::SameDevice {first second} {
     return 1
 }
 
-# Set A is drawn with tp_inv_l and set B with tp_inv_s. Set C reuses one of
-# them when its device matches, A first, and otherwise gets tp_inv_c.
-proc ::tenphasor::record::set_cell {record set} {
+proc ::tenphasor::record::SameSizing {first second} {
+    variable set_keys
+    foreach key [dict values $set_keys] {
+        if {![SameDevice [dict get $first $key] [dict get $second $key]]
+                || [dict get $first $key units] != [dict get $second $key units]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Within one corrector sizing, set A is drawn with tp_inv_l and set B with
+# tp_inv_s. Set C reuses one of them when its device matches, A first, and
+# otherwise gets tp_inv_c. The suffix tells the cells of one corrector from
+# those of another.
+proc ::tenphasor::record::set_cell {sizing set {suffix ""}} {
     variable set_keys
     if {![dict exists $set_keys $set]} {
         return -code error "unknown inverter set \"$set\", expected A, B or C"
     }
-    set device [dict get $record [dict get $set_keys $set]]
+    set device [dict get $sizing [dict get $set_keys $set]]
     switch -- $set {
         A {set cell tp_inv_l}
         B {set cell tp_inv_s}
         C {
-            if {[SameDevice $device [dict get $record set_a]]} {
+            if {[SameDevice $device [dict get $sizing set_a]]} {
                 set cell tp_inv_l
-            } elseif {[SameDevice $device [dict get $record set_b]]} {
+            } elseif {[SameDevice $device [dict get $sizing set_b]]} {
                 set cell tp_inv_s
             } else {
                 set cell tp_inv_c
             }
         }
     }
-    return [dict create cell $cell units [dict get $device units]]
+    return [dict create cell $cell$suffix units [dict get $device units]]
 }
 
-# Every unit cell the record needs, as cell name -> {l .. wn .. wp ..}.
+# Corrector cells in order of first use, as cell name -> dict of sizing,
+# stages (numbered from 1) and sets (A, B and C, each {cell .. units ..}).
+# Stages of equal sizing share one cell. A record with one sizing keeps
+# the names tp_quad_corrector and tp_inv_l, tp_inv_s and tp_inv_c. With
+# several, corrector K is tp_quad_corrector_K, its unit cells carry _K, and a
+# unit device already drawn for an earlier corrector keeps that cell.
+proc ::tenphasor::record::correctors {record} {
+    set sizings {}
+    set users {}
+    set number 0
+    foreach stage [dict get $record stages] {
+        incr number
+        set found -1
+        set index 0
+        foreach sizing $sizings {
+            if {[SameSizing $sizing $stage]} {
+                set found $index
+                break
+            }
+            incr index
+        }
+        if {$found < 0} {
+            lappend sizings $stage
+            lappend users [list $number]
+        } else {
+            lset users $found [concat [lindex $users $found] $number]
+        }
+    }
+
+    variable set_keys
+    set single [expr {[llength $sizings] == 1}]
+    set drawn {}
+    set result [dict create]
+    set index 0
+    foreach sizing $sizings stages $users {
+        incr index
+        set suffix [expr {$single ? "" : "_$index"}]
+        set cell [expr {$single ? "tp_quad_corrector" : "tp_quad_corrector$suffix"}]
+        set sets {}
+        set own {}
+        foreach {set key} $set_keys {
+            set entry [set_cell $sizing $set $suffix]
+            set device [dict filter [dict get $sizing $key] key l wn wp]
+            dict for {name size} $drawn {
+                if {[SameDevice $size $device]} {
+                    dict set entry cell $name
+                    break
+                }
+            }
+            dict set own [dict get $entry cell] $device
+            dict set sets $set $entry
+        }
+        set drawn [dict merge $own $drawn]
+        dict set result $cell [dict create sizing $sizing stages $stages sets $sets]
+    }
+    return $result
+}
+
+# The corrector cell of every stage, in cascade order
+proc ::tenphasor::record::stage_cells {record} {
+    set cells [lrepeat [llength [dict get $record stages]] ""]
+    dict for {cell entry} [correctors $record] {
+        foreach stage [dict get $entry stages] {
+            lset cells [expr {$stage - 1}] $cell
+        }
+    }
+    return $cells
+}
+
+# Every unit cell the correctors need, as cell name -> {l .. wn .. wp ..}.
 proc ::tenphasor::record::cells {record} {
     variable set_keys
     set result [dict create]
-    dict for {set key} $set_keys {
-        set cell [dict get [set_cell $record $set] cell]
-        if {![dict exists $result $cell]} {
-            set device [dict get $record $key]
-            dict set result $cell [dict filter $device key l wn wp]
+    dict for {corrector entry} [correctors $record] {
+        foreach {set key} $set_keys {
+            set cell [dict get $entry sets $set cell]
+            if {![dict exists $result $cell]} {
+                dict set result $cell [dict filter [dict get $entry sizing $key] key l wn wp]
+            }
         }
     }
     return $result
+}
+
+# Inverters of the pre-delay chain, the slicer first; empty without a chain
+proc ::tenphasor::record::chain {record} {
+    if {[dict exists $record chain]} {
+        return [dict get $record chain]
+    }
+    return {}
+}
+
+# Every cell of the netlists, in the order size -emit writes them
+proc ::tenphasor::record::netlist_cells {record} {
+    set result [dict keys [cells $record]]
+    lappend result {*}[dict keys [correctors $record]]
+    if {[llength [chain $record]] > 0} {
+        lappend result tp_pre_delay
+    }
+    lappend result tp_out_stage tp_quad_gen
 }
 
 package provide tenphasor::record 0.1

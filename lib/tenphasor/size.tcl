@@ -3,6 +3,7 @@
 package require Tcl 8.6
 package require tenphasor::cli
 package require tenphasor::record
+package require tenphasor::topology
 
 namespace eval ::tenphasor::size {
     namespace export main emit device
@@ -111,14 +112,14 @@ proc ::tenphasor::size::OutStageLines {source stage} {
 
 # Parallel units are repeated instances, never m=, which ngspice can drop
 # on a subcircuit call without a word.
-proc ::tenphasor::size::CorrectorLines {source record} {
+proc ::tenphasor::size::CorrectorLines {source cell entry} {
     variable edges
     lappend lines [Header $source] \
-        ".subckt tp_quad_corrector in0 in1 in2 in3 out0 out1 out2 out3 VDD VSS"
+        ".subckt $cell in0 in1 in2 in3 out0 out1 out2 out3 VDD VSS"
 
     foreach set {A B C} {
-        set cell [::tenphasor::record::set_cell $record $set]
-        set units [dict get $cell units]
+        set unit [dict get $entry sets $set]
+        set units [dict get $unit units]
         set name [string tolower $set]
         if {$set eq "C"} {
             set pairs {in0 0  in1 1  in2 2  in3 3}
@@ -129,24 +130,51 @@ proc ::tenphasor::size::CorrectorLines {source record} {
         lappend lines "* set $set"
         foreach {from to} $pairs {
             set input [expr {[string is integer -strict $from] ? "out$from" : $from}]
-            for {set unit 1} {$unit <= $units} {incr unit} {
-                lappend lines [join [list x${name}_${from}_${to}_$unit \
-                    $input out$to VDD VSS [dict get $cell cell]]]
+            for {set index 1} {$index <= $units} {incr index} {
+                lappend lines [join [list x${name}_${from}_${to}_$index \
+                    $input out$to VDD VSS [dict get $unit cell]]]
             }
         }
     }
     lappend lines .ends
 }
 
+# Two equal chains, clkp to in1 and clkn to in3
+proc ::tenphasor::size::PreDelayLines {source chain} {
+    lappend lines [Header $source] ".subckt tp_pre_delay clkp clkn in1 in3 VDD VSS"
+    set last [llength $chain]
+    foreach k {1 3} clock {clkp clkn} {
+        lappend lines "* chain of in$k"
+        set input $clock
+        set index 0
+        foreach inverter $chain {
+            incr index
+            set output [expr {$index == $last ? "in$k" : "d${k}_$index"}]
+            set l [dict get $inverter l]
+            lappend lines \
+                [device XP${k}_$index $output $input VDD pfet [dict get $inverter wp] $l] \
+                [device XN${k}_$index $output $input VSS nfet [dict get $inverter wn] $l]
+            set input $output
+        }
+    }
+    lappend lines .ends
+}
+
 proc ::tenphasor::size::GeneratorLines {source record} {
-    set stages [dict get $record stages]
     lappend lines [Header $source] \
         ".subckt tp_quad_gen clkp clkn lo0 lo90 lo180 lo270 VDD VSS"
 
+    # With a chain, in1 and in3 of the first stage come a quarter period late.
     set inputs {clkp clkp clkn clkn}
-    for {set stage 1} {$stage <= $stages} {incr stage} {
+    if {[llength [::tenphasor::record::chain $record]] > 0} {
+        lappend lines "xpre clkp clkn in1 in3 VDD VSS tp_pre_delay"
+        set inputs {clkp in1 clkn in3}
+    }
+    set stage 0
+    foreach cell [::tenphasor::record::stage_cells $record] {
+        incr stage
         set outputs [lmap k {0 1 2 3} {string cat s$stage _ $k}]
-        lappend lines [join [list xs$stage {*}$inputs {*}$outputs VDD VSS tp_quad_corrector]]
+        lappend lines [join [list xs$stage {*}$inputs {*}$outputs VDD VSS $cell]]
         set inputs $outputs
     }
 
@@ -164,8 +192,8 @@ proc ::tenphasor::size::GeneratorLines {source record} {
 }
 
 # Writes every netlist into the folder and returns their paths. Nothing
-# else in the folder is touched, and tp_inv_c only appears when set C
-# needs a cell of its own.
+# else in the folder is touched. Every corrector written is held to the
+# edge table, and a mismatch stops the command before the generator.
 proc ::tenphasor::size::emit {record source folder} {
     file mkdir $folder
     set written {}
@@ -173,8 +201,19 @@ proc ::tenphasor::size::emit {record source folder} {
         lappend written [Write [file join $folder $cell.spice] \
             [InverterLines $source $cell $device]]
     }
-    lappend written [Write [file join $folder tp_quad_corrector.spice] \
-        [CorrectorLines $source $record]]
+    dict for {cell entry} [::tenphasor::record::correctors $record] {
+        set path [Write [file join $folder $cell.spice] [CorrectorLines $source $cell $entry]]
+        set problems [::tenphasor::topology::check $path $record $cell]
+        if {[llength $problems] > 0} {
+            return -code error "size: $path does not match the edge table: [lindex $problems 0]"
+        }
+        lappend written $path
+    }
+    set chain [::tenphasor::record::chain $record]
+    if {[llength $chain] > 0} {
+        lappend written [Write [file join $folder tp_pre_delay.spice] \
+            [PreDelayLines $source $chain]]
+    }
     lappend written [Write [file join $folder tp_out_stage.spice] \
         [OutStageLines $source [dict get $record out_stage]]]
     lappend written [Write [file join $folder tp_quad_gen.spice] \

@@ -27,14 +27,16 @@ namespace eval ::tenphasor::topology {
     }
 
     variable options {
-        netlist {path cells/tp_quad_corrector.spice}
+        netlist {path ""}
+        cell    {value ""}
+        cells   {path cells}
         record  {path design/quad_gen.tcl}
     }
 }
 
 # Reads the netlist text into a dict of {input output cell} -> line
 # numbers, appending every line it cannot accept to the problems variable.
-proc ::tenphasor::topology::Parse {text problemsVar} {
+proc ::tenphasor::topology::Parse {text cell problemsVar} {
     upvar 1 $problemsVar problems
     variable ports
     variable inputs
@@ -57,8 +59,8 @@ proc ::tenphasor::topology::Parse {text problemsVar} {
         if {$first eq ".subckt"} {
             if {$state ne "before"} {
                 lappend problems "line $number: second .subckt"
-            } elseif {[lindex $words 1] ne "tp_quad_corrector"} {
-                lappend problems "line $number: subckt \"[lindex $words 1]\" is not tp_quad_corrector"
+            } elseif {[lindex $words 1] ne $cell} {
+                lappend problems "line $number: subckt \"[lindex $words 1]\" is not $cell"
             } elseif {[lrange $words 2 end] ne $ports} {
                 lappend problems "line $number: ports \"[lrange $words 2 end]\" are not \"$ports\""
             }
@@ -87,7 +89,7 @@ proc ::tenphasor::topology::Parse {text problemsVar} {
             lappend problems "line $number: not an instance \"x<name> <in> <out> VDD VSS <cell>\": \"$line\""
             continue
         }
-        lassign $words name input output supply ground cell
+        lassign $words name input output supply ground unit
         if {$supply ne "VDD" || $ground ne "VSS"} {
             lappend problems "line $number: supplies \"$supply $ground\" are not \"VDD VSS\""
             continue
@@ -106,13 +108,13 @@ proc ::tenphasor::topology::Parse {text problemsVar} {
             continue
         }
         dict set names $key $number
-        dict lappend found [list $input $output $cell] $number
+        dict lappend found [list $input $output $unit] $number
     }
 
     if {$state eq "before"} {
-        lappend problems "no .subckt tp_quad_corrector"
+        lappend problems "no .subckt $cell"
     } elseif {$state eq "inside"} {
-        lappend problems "no .ends for tp_quad_corrector"
+        lappend problems "no .ends for $cell"
     }
     return $found
 }
@@ -124,10 +126,23 @@ proc ::tenphasor::topology::Lines {numbers} {
     return "lines [join $numbers {, }]"
 }
 
-# Returns the list of problems, empty when the corrector netlist matches
-# the edge table and the record's cells and unit counts.
-proc ::tenphasor::topology::check {path record} {
+# Returns the list of problems, empty when the netlist of one corrector
+# cell matches the edge table and the record's cells and unit counts. The
+# cell may be left out when the record has one corrector sizing.
+proc ::tenphasor::topology::check {path record {cell ""}} {
     variable edges
+    set correctors [::tenphasor::record::correctors $record]
+    if {$cell eq ""} {
+        if {[dict size $correctors] != 1} {
+            return [list "the record has [dict size $correctors] corrector cells, name one"]
+        }
+        set cell [lindex [dict keys $correctors] 0]
+    }
+    if {![dict exists $correctors $cell]} {
+        return [list "the record has no corrector cell $cell"]
+    }
+    set sets [dict get $correctors $cell sets]
+
     if {![file isfile $path]} {
         return [list "no such file"]
     }
@@ -144,17 +159,17 @@ proc ::tenphasor::topology::check {path record} {
     }
 
     set problems {}
-    set found [Parse $text problems]
-    if {"no .subckt tp_quad_corrector" in $problems} {
+    set found [Parse $text $cell problems]
+    if {"no .subckt $cell" in $problems} {
         return $problems
     }
 
     set expected [dict create]
     dict for {set pairs} $edges {
-        set cell [::tenphasor::record::set_cell $record $set]
+        set unit [dict get $sets $set]
         foreach {input output} $pairs {
-            dict set expected [list $input $output [dict get $cell cell]] \
-                [list $set [dict get $cell units]]
+            dict set expected [list $input $output [dict get $unit cell]] \
+                [list $set [dict get $unit units]]
         }
     }
 
@@ -226,12 +241,24 @@ proc ::tenphasor::topology::main {arguments} {
         return 2
     }
 
+    # One netlist, or every corrector cell of the record in the folder
     set netlist [dict get $given netlist]
-    set problems [check $netlist $record]
-    foreach problem $problems {
-        puts "$netlist: $problem"
+    if {$netlist ne ""} {
+        set checks [list $netlist [dict get $given cell]]
+    } else {
+        set checks {}
+        foreach cell [dict keys [::tenphasor::record::correctors $record]] {
+            lappend checks [file join [dict get $given cells] $cell.spice] $cell
+        }
     }
-    return [expr {[llength $problems] ? 1 : 0}]
+    set status 0
+    foreach {path cell} $checks {
+        foreach problem [check $path $record $cell] {
+            puts "$path: $problem"
+            set status 1
+        }
+    }
+    return $status
 }
 
 package provide tenphasor::topology 0.1
