@@ -46,6 +46,55 @@ views and faults. Rows that are not met yet, and every part of the
 specification that is not built yet, stand in `signoff/pending`, which CI
 prints after each run.
 
+## Sizing record
+
+The record is a Tcl script that tenphasor evaluates in a safe interpreter.
+It returns a dict with the stages of the cascade, an optional pre-delay
+chain and the output stage. Each stage is a corrector sizing, with the
+units, length and widths (um) of its three inverter sets. The committed
+record repeats one sizing six times:
+
+```tcl
+set stage {
+    set_a {units 4 l 0.30 wn 0.42 wp 0.84}
+    set_b {units 1 l 0.30 wn 0.49 wp 0.98}
+    set_c {units 3 l 0.40 wn 0.48 wp 0.96}
+}
+dict create stages [lrepeat 6 $stage] out_stage {...}
+```
+
+The chain is a list of inverters, `{wn 0.42 wp 1.26 l 0.19}` and so on, the
+first being the slicer that sees the sine. Its two copies take `clkp` to
+`in1` and `clkn` to `in3` of the first stage, a coarse quarter-period delay.
+The reader refuses, with one line and exit status 2:
+
+| case | limit |
+| --- | --- |
+| stage list | one to eight sizings, each a dict of `set_a`, `set_b`, `set_c` |
+| units of a set | 1 to 8 |
+| length, NMOS and PMOS width | at least 0.15, 0.42 and 0.42 um |
+| chain | an even count of inverters (an odd one inverts `in1` and skews rise against fall), widths at most 8 um |
+| output stage widths | at most 8 um |
+
+Stages of equal sizing share one corrector cell. With one sizing the cells
+keep their names (`tp_quad_corrector`, and `tp_inv_l`, `tp_inv_s` and
+`tp_inv_c` for the units of sets A, B and C). With several, the K-th
+distinct sizing in cascade order is `tp_quad_corrector_K`, its unit cells
+carry the same suffix, and a unit device already drawn for an earlier
+corrector keeps that cell. `design/quad_gen_four_stage.tcl` shows it:
+
+| stage | cell | set A | set B | set C |
+| --- | --- | --- | --- | --- |
+| 1 | `tp_quad_corrector_1` | `tp_inv_l_1` | `tp_inv_s_1` | `tp_inv_c_1` |
+| 2 | `tp_quad_corrector_2` | `tp_inv_l_1` | `tp_inv_s_1` | `tp_inv_c_2` |
+| 3 | `tp_quad_corrector_3` | `tp_inv_l_3` | `tp_inv_s_3` | `tp_inv_c_1` |
+| 4 | `tp_quad_corrector_4` | `tp_inv_l_4` | `tp_inv_s_4` | `tp_inv_c_2` |
+
+`size -emit` writes every unit cell, every corrector, `tp_pre_delay` when
+the record has a chain, the output stage and the cascade, and holds each
+corrector it writes to the edge table (`tclsh lib/tenphasor/topology.tcl
+[-cells DIR] [-record FILE]` runs the same check on a folder).
+
 ## Commands
 
 | command | state |
