@@ -226,6 +226,160 @@ test bench-3.10 {the record keeps a run with no fit, its fit columns empty and i
     set row
 } -result {ss_1v62_m40c,ss,1.62,-40,high,high,8.6e+08,,1,-0.5,0.25,1,48,52,97,7.5,0.6,0.001,0.002,,,,,"sinefit: no fit figures, v(lo90) has a fundamental of 0.0157 V, under 1% of the 1.62 V supply"}
 
+# Chain and stage figures, read from the fixture logs in tests/cases (bench_*.txt)
+proc fixture {name} {
+    global root
+    slurp [file join $root tests cases $name]
+}
+
+# A finished run folder from fixture logs, with a stage log when one is named
+proc fixture_run {folder log {stages ""}} {
+    set path [finished $folder [fixture $log] [fixture bench_post.txt]]
+    if {$stages ne ""} {
+        set channel [open [file join $path stages.log] w]
+        puts -nonewline $channel $stages
+        close $channel
+    }
+    return $path
+}
+
+test bench-3.11 {with the chain on, its six figures follow the fit figures} -body {
+    set figures [::tenphasor::bench::Read [fixture_run chain bench_chain_run.txt] 0 \
+        [::tenphasor::bench::Figures phase 1]]
+    list [dict size $figures] [lrange [dict keys $figures] 15 end] \
+        [dict get $figures chain_fall_in3_deg] [dict get $figures chain_min_deg]
+} -result {21 {chain_rise_in1_deg chain_fall_in1_deg chain_rise_in3_deg chain_fall_in3_deg chain_min_deg chain_max_deg} 80.25 61.25}
+
+test bench-3.12 {with the chain on, a run without chain figures fails} -body {
+    ::tenphasor::bench::Read [fixture_run nochain bench_run.txt] 0 \
+        [::tenphasor::bench::Figures phase 1]
+} -returnCodes error -match glob -result {no figure chain_rise_in1_deg, see */nochain/run.log}
+
+test bench-3.13 {with the chain off, a chain figure fails} -body {
+    ::tenphasor::bench::Read [fixture_run offchain bench_chain_run.txt] 0 \
+        [::tenphasor::bench::Figures phase]
+} -returnCodes error -match glob -result {figure chain_rise_in1_deg printed with the chain off, see */offchain/run.log}
+
+test bench-3.14 {one chain figure missing or garbled fails} -body {
+    set log [fixture bench_chain_run.txt]
+    set figures [::tenphasor::bench::Figures phase 1]
+    set found {}
+    foreach {folder text} [list nomax [regsub -line {^chain_max_deg.*$} $log ""] \
+            nanmin [regsub -line {^chain_min_deg.*$} $log "chain_min_deg = nan"]] {
+        catch {::tenphasor::bench::Read [finished $folder $text [fixture bench_post.txt]] 0 \
+            $figures} message
+        lappend found [regsub {see .*/} $message {see }]
+    }
+    set found
+} -result {{no figure chain_max_deg, see run.log} {figure chain_min_deg is not a number, see run.log}}
+
+test bench-3.15 {with two stages, their twelve figures come from the stage log} -body {
+    set figures [::tenphasor::bench::Read \
+        [fixture_run staged bench_run.txt [fixture bench_stages.txt]] 0 \
+        [::tenphasor::bench::Figures phase 0 2]]
+    list [dict size $figures] [lindex [dict keys $figures] 15] [lindex [dict keys $figures] end] \
+        [dict get $figures stage_1_err_90_deg] [dict get $figures stage_2_err_max_deg]
+} -result {27 stage_1_f_mhz stage_2_err_max_deg -15.071487 3.777669}
+
+test bench-3.16 {a stage figure missing from the stage log fails} -body {
+    set stages [regsub -line {^stage_2_err_max_deg.*$} [fixture bench_stages.txt] ""]
+    ::tenphasor::bench::Read [fixture_run stagemissing bench_run.txt $stages] 0 \
+        [::tenphasor::bench::Figures phase 0 2]
+} -returnCodes error -match glob -result {no figure stage_2_err_max_deg, see */stagemissing/stages.log}
+
+test bench-3.17 {a stage beyond the count fails} -body {
+    ::tenphasor::bench::Read [fixture_run stagemore bench_run.txt [fixture bench_stages.txt]] 0 \
+        [::tenphasor::bench::Figures phase 0 1]
+} -returnCodes error -match glob -result {figure stage_2_f_mhz printed for no stage of this run, see */stagemore/stages.log}
+
+test bench-3.18 {a garbled stage figure fails} -body {
+    set stages [regsub -line {^stage_1_f_mhz.*$} [fixture bench_stages.txt] "stage_1_f_mhz = 8b0"]
+    ::tenphasor::bench::Read [fixture_run stagegarbled bench_run.txt $stages] 0 \
+        [::tenphasor::bench::Figures phase 0 2]
+} -returnCodes error -match glob -result {figure stage_1_f_mhz is not a number, see */stagegarbled/stages.log}
+
+test bench-3.19 {a failed stage script names its log, and a missing stage log fails} -body {
+    set found {}
+    catch {::tenphasor::bench::Read [fixture_run stagefail bench_run.txt \
+        "Error: stages: s3_1 has 1 rising crossings at VDD/2 in the window\n"] 5 \
+        [::tenphasor::bench::Figures phase 0 6]} message
+    lappend found [regsub {see .*/} $message {see }]
+    catch {::tenphasor::bench::Read [fixture_run stagenone bench_run.txt] 0 \
+        [::tenphasor::bench::Figures phase 0 2]} message
+    lappend found [regsub {log .*/} $message {log }]
+} -result {{Error: stages: s3_1 has 1 rising crossings at VDD/2 in the window, see stages.log} {no log stages.log}}
+
+# The summary of two runs, given as chain_min_deg and chain_max_deg of each
+proc chain_summary {first second} {
+    array set ::tenphasor::bench::State {}
+    set corner {process tt vdd 1.8 temp 27 res typ cap typ}
+    set ::tenphasor::bench::State(figures) [::tenphasor::bench::Figures phase 1]
+    set ::tenphasor::bench::State(prepared) [dict create \
+        0 [list - - [list tt $corner 470e6 "" {}]] 1 [list - - [list tt $corner 860e6 "" {}]]]
+    set results [dict create]
+    foreach key {0 1} values [list $first $second] {
+        set result [dict create]
+        foreach name [dict keys $::tenphasor::bench::State(figures)] {
+            dict set result $name 1.0
+        }
+        lassign $values least largest
+        dict set results $key [dict replace $result chain_min_deg $least chain_max_deg $largest]
+    }
+    set ::tenphasor::bench::State(results) $results
+    try {
+        ::tenphasor::bench::Summary {0 1} worst
+    } finally {
+        array unset ::tenphasor::bench::State
+    }
+}
+
+# Only the two chain figures with a sense have a worst.
+test bench-3.20 {the summary lists the least chain_min_deg and the largest chain_max_deg} -body {
+    chain_summary {50 80} {55 90}
+} -match regexp -output {^worst\n(?!.*chain_rise)(?=.*  chain_min_deg +50  at tt, 470 MHz\n)(?=.*  chain_max_deg +90  at tt, 860 MHz\n)}
+
+test bench-3.21 {the same with the runs the other way round} -body {
+    chain_summary {55 90} {50 80}
+} -match regexp -output {^worst\n(?!.*chain_rise)(?=.*  chain_min_deg +50  at tt, 860 MHz\n)(?=.*  chain_max_deg +90  at tt, 470 MHz\n)}
+
+# The deck and job script of one run, with and without the chain and stages
+proc prepared {chain stages} {
+    global root
+    set base [file join [temporaryDirectory] prepared]
+    set corner {process tt vdd 1.8 temp 27 res typ cap typ}
+    set here [pwd]
+    cd $root
+    try {
+        lassign [::tenphasor::bench::Prepare $base phase [list tt $corner 860e6 "" {}] "" "" \
+            $chain $stages] folder script
+    } finally {
+        cd $here
+    }
+    set deck [slurp [file join $folder run.sp]]
+    set job [slurp $script]
+    set include [file join $folder stages.inc]
+    set saves [expr {[file exists $include]
+        ? [regexp -all -line {^\.save } [slurp $include]] : 0}]
+    file delete -force $base
+    list [regexp -line {^\.param chain=1$} $deck] [regexp -line {^\.param stages=\d+$} $deck] \
+        [regexp -line {^\.include .*/stages\.inc$} $deck] $saves [regexp {stages\.py} $job]
+}
+
+test bench-3.23 {Prepare passes chain=1 and the stage count only when they are asked for} -body {
+    list [prepared 0 0] [prepared 1 0] [prepared 0 6] [prepared 1 2]
+} -result {{0 0 0 0 0} {1 0 0 0 0} {0 1 1 6 1} {1 1 1 2 1}}
+
+test bench-3.22 {the committed record has no chain and six stages} -body {
+    set record [::tenphasor::record::read_file [file join $root design quad_gen.tcl]]
+    list [::tenphasor::bench::ChainOf $record] [::tenphasor::bench::StagesOf $record]
+} -result {0 6}
+
+test bench-1.18 {-stages on the output-stage bench, and chain or stages as -param} -body {
+    list [refused {-stages reads the generator's stages*} -stages -bench out_stage] \
+        [refused {-param chain is set by the run or given twice} -param chain=1] \
+        [refused {-param stages is set by the run or given twice} -param stages=2]
+} -result [lrepeat 3 {2 1 1 {}}]
+
 # The locked row's bound, read from a limits file
 proc limits_file {name text} {
     makeFile $text $name
@@ -309,7 +463,7 @@ proc pwl_project {} {
     global root
     set project [file join [temporaryDirectory] pwl_project]
     file delete -force $project
-    foreach folder {benches cells signoff} {
+    foreach folder {benches cells design signoff} {
         file mkdir [file join $project $folder]
     }
     set deck [slurp [phase_case_deck [file join [temporaryDirectory] pwl_deck]]]
@@ -320,6 +474,7 @@ proc pwl_project {} {
     puts -nonewline $channel $deck
     close $channel
     file copy [file join $root benches sinefit.py] [file join $project benches]
+    file copy [file join $root design quad_gen.tcl] [file join $project design]
     file copy [file join $root signoff quad_gen.limits.toml] [file join $project signoff]
     foreach path [::tenphasor::bench::Netlists] {
         file copy [file join $root $path] [file join $project cells]
@@ -386,10 +541,9 @@ proc extracted_project {} {
     uplevel #0 [list source [file join $root tests cases phase_waves.tcl]]
     set project [pwl_project]
     file delete -force [file join [temporaryDirectory] pwl_deck]
-    foreach folder {design layout build/gds stub} {
+    foreach folder {layout build/gds stub} {
         file mkdir [file join $project $folder]
     }
-    file copy [file join $root design quad_gen.tcl] [file join $project design]
     foreach path [glob -directory [file join $root layout] *.tcl] {
         file copy $path [file join $project layout]
     }
@@ -567,5 +721,12 @@ test bench-4.1 {tt, 860 MHz prints every figure once and exits 0} -body {
     set names [regexp -all -inline -line {^\w+(?= = [-+0-9.e]+$)} $out]
     list $status [llength $names] [llength [lsort -unique $names]] $err
 } -result {0 15 15 {}}
+
+test bench-4.2 {tt, 860 MHz with -stages prints the six figures of each of the six stages} -body {
+    lassign [run $tool bench -corner tt -f 860e6 -stages] status out err
+    set names [regexp -all -inline -line {^\w+(?= = [-+0-9.e]+$)} $out]
+    set stages [lsearch -all -inline $names stage_*]
+    list $status [llength $names] [llength [lsort -unique $stages]] [lindex $stages end] $err
+} -result {0 51 36 stage_6_err_max_deg {}}
 
 cleanupTests

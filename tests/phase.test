@@ -225,6 +225,87 @@ test phase-open-rise {a rise in the window whose fall comes after the end is lef
     expr {[dict get $values period_err_ppm] > 1e5}
 } -result 1
 
+# Pre-delay chain, on a fake generator whose in1 and in3 follow clkp and clkn
+proc chain {name shape args} {
+    figures $name -set {chain 1} -chain $shape {*}$args
+}
+
+test chain-hand {rise and fall delays of 60/80 on in1 and 70/90 on in3} -body {
+    misses [chain hand {in1 {rise 60 fall 80} in3 {rise 70 fall 90}}] \
+        chain_rise_in1_deg 60 0.01 chain_fall_in1_deg 80 0.01 \
+        chain_rise_in3_deg 70 0.01 chain_fall_in3_deg 90 0.01 \
+        chain_min_deg 60 0.01 chain_max_deg 90 0.01 err_max_deg 0 0.01
+} -result {}
+
+test chain-order {the least on in1 then on in3, the largest on in3 then on in1} -body {
+    concat \
+        [misses [chain least-in1 {in1 {rise 50 fall 70} in3 {rise 60 fall 80}}] \
+            chain_min_deg 50 0.01 chain_max_deg 80 0.01] \
+        [misses [chain least-in3 {in1 {rise 60 fall 90} in3 {rise 70 fall 55}}] \
+            chain_min_deg 55 0.01 chain_max_deg 90 0.01]
+} -result {}
+
+# Each edge counts from the latest edge of its clock before it, so a delay
+# near 150 degrees reads as it is and never half or twice of it.
+test chain-near-150 {delays of 148 to 152 degrees read as given} -body {
+    misses [chain near-150 {in1 {rise 150 fall 150} in3 {rise 148 fall 152}}] \
+        chain_rise_in1_deg 150 0.01 chain_fall_in1_deg 150 0.01 \
+        chain_min_deg 148 0.01 chain_max_deg 152 0.01
+} -result {}
+
+# With clocks at 30 percent a rise of in1 140 degrees after the rise of clkp
+# comes 32 degrees after its fall, so a swapped edge reads 108 degrees low.
+test chain-swapped-edge {clocks at 30 percent, each delay read from its own edge} -body {
+    misses [chain swapped {duty 30 in1 {rise 140 fall 100} in3 {rise 130 fall 110}}] \
+        chain_rise_in1_deg 140 0.01 chain_fall_in1_deg 100 0.01 \
+        chain_rise_in3_deg 130 0.01 chain_fall_in3_deg 110 0.01
+} -result {}
+
+# The delay is the chain's own, so it is never wrapped into half a period.
+test chain-over-half {a delay of 350 degrees reads 350, not -10} -body {
+    misses [chain over-half {in1 {rise 350 fall 300} in3 {rise 10 fall 5}}] \
+        chain_rise_in1_deg 350 0.01 chain_min_deg 5 0.01 chain_max_deg 350 0.01
+} -result {}
+
+proc chain_refusal {name shape} {
+    lassign [simulate $name -set {chain 1} -chain $shape] status out err
+    list [expr {$status != 0}] [regexp -line {^Error: phase bench: } $out] \
+        [regexp -line {^chain_\w+ = } $out]
+}
+
+test chain-flat-in1 {an in1 held low stops the run} -body {
+    chain_refusal flat-in1 {in1 {flat 0} in3 {rise 70 fall 90}}
+} -result {1 1 0}
+
+test chain-flat-in3 {an in3 held high stops the run} -body {
+    chain_refusal flat-in3 {in1 {rise 60 fall 80} in3 {flat 1.8}}
+} -result {1 1 0}
+
+test chain-no-nets {chain = 1 on a generator without a chain stops the run} -body {
+    lassign [simulate no-nets -set {chain 1}] status out err
+    list [expr {$status != 0}] [regexp -line {^Error: phase bench: clkp is not in the run$} $out] \
+        [regexp -line {^chain_\w+ = } $out]
+} -result {1 1 0}
+
+# Nothing of the chain is saved with chain = 0, which the raw file shows
+test chain-off {chain = 0 prints no chain figure and saves no chain net} -body {
+    global cases
+    lassign [simulate chain-off -chain {in1 {rise 60 fall 80} in3 {rise 70 fall 90}}] \
+        status out err
+    set raw [slurp [file join $cases chain-off deck.raw]]
+    set header [string range $raw 0 [string first Binary: $raw]]
+    list $status [regexp -line {^chain_\w+ = } $out] [regexp -line {^err_max_deg = } $out] \
+        [regexp {xdut\.in1|clkp} $header]
+} -result {0 0 1 0}
+
+test chain-on-saves {chain = 1 saves the clocks and the chain nets} -body {
+    global cases
+    chain on-saves {in1 {rise 60 fall 80} in3 {rise 70 fall 90}}
+    set raw [slurp [file join $cases on-saves deck.raw]]
+    set header [string range $raw 0 [string first Binary: $raw]]
+    lmap net {clkp clkn xdut.in1 xdut.in3} {regexp "\\m[string map {. \\.} $net]\\M" $header}
+} -result {1 1 1 1}
+
 # Output-stage bench: the rising-edge error that split pairs should give,
 # half the split of a period on lo90 and lo270
 proc stage {name args} {

@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 package require tenphasor::cli
+package require tenphasor::record
 package require tenphasor::spice
 
 namespace eval ::tenphasor::bench {
@@ -9,6 +10,7 @@ namespace eval ::tenphasor::bench {
 
     variable benches {phase out_stage}
     variable post benches/sinefit.py
+    variable stage_post benches/stages.py
     variable limits signoff/quad_gen.limits.toml
     variable config signoff/quad_gen.toml
     variable cells {tp_inv_l tp_inv_s tp_inv_c tp_quad_corrector tp_out_stage tp_quad_gen}
@@ -37,6 +39,25 @@ namespace eval ::tenphasor::bench {
         out_stage {edge_err_deg signed edge_gap_deg max}
     }
 
+    # Pre-delay chain figures of the phase bench, and those of each stage K.
+    # A figure of sense "value" has no worst.
+    variable chain_figures {
+        chain_rise_in1_deg value
+        chain_fall_in1_deg value
+        chain_rise_in3_deg value
+        chain_fall_in3_deg value
+        chain_min_deg      min
+        chain_max_deg      max
+    }
+    variable stage_figures {
+        f_mhz           value
+        period_err_ppm  max
+        err_90_deg      signed
+        err_180_deg     signed
+        err_270_deg     signed
+        err_max_deg     max
+    }
+
     variable spec {
         bench     {value phase}
         param     {value ""}
@@ -48,6 +69,7 @@ namespace eval ::tenphasor::bench {
         seed      {value 1}
         sweep     {flag}
         extracted {flag}
+        stages    {flag}
         jobs      {value ""}
         points    {value ""}
         record    {value ""}
@@ -108,6 +130,9 @@ proc ::tenphasor::bench::Options {arguments} {
     set sets [Parameters $param]
     if {$extracted && $bench eq "out_stage"} {
         $usage "bench: -extracted takes the correctors from their layout, and the out_stage bench holds no corrector"
+    }
+    if {$stages && $bench ne "phase"} {
+        $usage "bench: -stages reads the generator's stages, and only the phase bench holds them"
     }
 
     # Corners
@@ -184,11 +209,11 @@ proc ::tenphasor::bench::Options {arguments} {
     }
     return [dict create runs $points_list jobs $jobs points $points record $record \
         keep $keep mc $mc bench $bench names [dict keys [lindex $sets 0]] \
-        extracted $extracted]
+        extracted $extracted stages $stages]
 }
 
 # Deck parameters from "name=value,value name=value", as every combination.
-# The run sets f, vdd and the points a period (npp) itself.
+# The run sets f, vdd, the points a period (npp), chain and stages itself.
 proc ::tenphasor::bench::Parameters {text} {
     set usage ::tenphasor::cli::usage_error
     set lists [dict create]
@@ -196,7 +221,7 @@ proc ::tenphasor::bench::Parameters {text} {
         if {![regexp {^([a-z]\w*)=(.+)$} $item -> name values]} {
             $usage "bench: -param \"$item\" is not name=value"
         }
-        if {$name in {f vdd npp} || [dict exists $lists $name]} {
+        if {$name in {f vdd npp chain stages} || [dict exists $lists $name]} {
             $usage "bench: -param $name is set by the run or given twice"
         }
         set numbers {}
@@ -300,9 +325,65 @@ proc ::tenphasor::bench::Extract {base} {
     return $folder
 }
 
-# Folder, deck and job script of one run
-proc ::tenphasor::bench::Prepare {base bench run points extracted} {
+# Whether the generator of a sizing record has a pre-delay chain, as 0 or 1.
+# The record does not describe a chain yet, so none has one.
+proc ::tenphasor::bench::ChainOf {record} {
+    return 0
+}
+
+# Corrector stages of the generator of a sizing record
+proc ::tenphasor::bench::StagesOf {record} {
+    dict get $record stages
+}
+
+# Saves and control lines of the stage outputs, for benches/stages.py. The
+# waveforms are written from just before the window to the end of the run, so
+# that the last pulses in the window close.
+proc ::tenphasor::bench::StageLines {count} {
+    set lines [list "* stage outputs of tp_quad_gen for benches/stages.py" \
+        ".csparam stages = {stages}"]
+    set nodes {}
+    set names {}
+    for {set stage 1} {$stage <= $count} {incr stage} {
+        set saves {}
+        for {set phase 0} {$phase < 4} {incr phase} {
+            lappend saves "v(xdut.s${stage}_$phase)"
+            lappend names s${stage}_$phase
+        }
+        lappend lines ".save [join $saves]"
+        lappend nodes {*}$saves
+    }
+    lappend lines .control \
+        "set measured = \$curplot" \
+        "print freq > stage_window.txt" \
+        "print tw0 >> stage_window.txt" \
+        "print tw1 >> stage_window.txt" \
+        "print vsupply >> stage_window.txt" \
+        "print stages >> stage_window.txt" \
+        "linearize [join $nodes]" \
+        "let last = length(time) - 1" \
+        "let first = floor(\{\$measured\}.tw0/(time\[1\] - time\[0\])) - 2" \
+        "if first lt 0" \
+        "  let first = 0" \
+        "end" \
+        "let window_time = time\[first,last\]"
+    foreach node $nodes name $names {
+        lappend lines "let $name = $node\[first,last\]"
+    }
+    lappend lines "setscale window_time" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata stage_waves.txt [join $names]" \
+        "setplot \$measured" \
+        .endc
+    return $lines
+}
+
+# Folder, deck and job script of one run. chain 1 turns on the chain figures
+# and a stage count over 0 the stage figures.
+proc ::tenphasor::bench::Prepare {base bench run points extracted {chain 0} {stages 0}} {
     variable post
+    variable stage_post
     lassign $run name corner frequency seed values
     set folder [file join $base [Label $name $frequency $seed $values]]
     ::tenphasor::spice::folder $folder
@@ -320,9 +401,19 @@ proc ::tenphasor::bench::Prepare {base bench run points extracted} {
     if {$points ne ""} {
         dict set parameters npp $points
     }
+    if {$chain} {
+        dict set parameters chain 1
+    }
+    set extra {}
+    if {$stages > 0} {
+        dict set parameters stages $stages
+        ::tenphasor::spice::Write [file join $folder stages.inc] \
+            "[join [StageLines $stages] \n]\n"
+        lappend extra ".include [file normalize [file join $folder stages.inc]]"
+    }
     ::tenphasor::spice::write_deck $folder $title \
         [::tenphasor::spice::header $corner $seed] [Netlists $extracted] [Deck $bench] \
-        [dict merge $parameters $values]
+        [dict merge $parameters $values] $extra
 
     set root [::tenphasor::spice::quote [pwd]]
     set here [::tenphasor::spice::quote [file normalize $folder]]
@@ -333,6 +424,10 @@ proc ::tenphasor::bench::Prepare {base bench run points extracted} {
     puts $channel "cd $root || exit 1"
     puts $channel "SIGNOFF_DIR=$here OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1\
         python3 [::tenphasor::spice::quote $post] $here >$here/post.log 2>&1 || exit 4"
+    if {$stages > 0} {
+        puts $channel "OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1\
+            python3 [::tenphasor::spice::quote $stage_post] $here >$here/stages.log 2>&1 || exit 5"
+    }
     close $channel
     return [list $folder $script]
 }
@@ -341,29 +436,49 @@ proc ::tenphasor::bench::Deck {bench} {
     file join benches $bench.sp
 }
 
-# Figures of a bench in print order, with the sense of their worst
-proc ::tenphasor::bench::Figures {bench} {
+# Figures of a bench in print order, with the sense of their worst, and
+# those of the chain and of each of the given count of stages
+proc ::tenphasor::bench::Figures {bench {chain 0} {stages 0}} {
     variable figures
     variable extra
+    variable chain_figures
+    variable stage_figures
     set result $figures
     if {[dict exists $extra $bench]} {
         set result [dict merge $result [dict get $extra $bench]]
     }
+    if {$chain} {
+        set result [dict merge $result $chain_figures]
+    }
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        dict for {name sense} $stage_figures {
+            dict set result stage_${stage}_$name $sense
+        }
+    }
     return $result
 }
 
-# Figures of a finished run, or an error naming the log
+# Figures of a finished run, or an error naming the log. The chain and stage
+# figures are read when the figures asked for hold them, and any other chain
+# or stage figure fails the run.
 proc ::tenphasor::bench::Read {folder status {figures ""}} {
     if {$figures eq ""} {
         set figures [Figures phase]
     }
     set log [file join $folder run.log]
     set postlog [file join $folder post.log]
+    set stagelog [file join $folder stages.log]
     set found [::tenphasor::spice::read_log $log $status]
-    if {$status == 4} {
-        set lines [::tenphasor::spice::errors [::tenphasor::spice::Slurp $postlog]]
-        set first [expr {[llength $lines] ? [lindex $lines 0] : "the sine fit failed"}]
-        return -code error "$first, see $postlog"
+    foreach {code path reason} [list 4 $postlog "the sine fit failed" \
+            5 $stagelog "the stage figures failed"] {
+        if {$status == $code} {
+            set lines {}
+            if {[file exists $path]} {
+                set lines [::tenphasor::spice::errors [::tenphasor::spice::Slurp $path]]
+            }
+            set first [expr {[llength $lines] ? [lindex $lines 0] : $reason}]
+            return -code error "$first, see $path"
+        }
     }
     if {$status != 0} {
         return -code error "the run exited with $status, see $log"
@@ -371,12 +486,35 @@ proc ::tenphasor::bench::Read {folder status {figures ""}} {
     set post [::tenphasor::spice::Slurp $postlog]
     set found [dict merge $found [::tenphasor::spice::figures $post]]
 
+    # stage figures, only from their own log
+    set staged [dict create]
+    if {[llength [dict keys $figures stage_*]] > 0} {
+        if {![file exists $stagelog]} {
+            return -code error "no log $stagelog"
+        }
+        set staged [::tenphasor::spice::figures [::tenphasor::spice::Slurp $stagelog]]
+        set found [dict merge [dict remove $found {*}[dict keys $found stage_*]] $staged]
+    }
+    foreach name [dict keys $found] {
+        if {[dict exists $figures $name]} {
+            continue
+        }
+        if {[string match chain_* $name]} {
+            return -code error "figure $name printed with the chain off, see $log"
+        }
+        if {[string match stage_* $name]} {
+            set where [expr {[dict exists $staged $name] ? $stagelog : $log}]
+            return -code error "figure $name printed for no stage of this run, see $where"
+        }
+    }
+
     # An output with no fundamental leaves the fit figures empty, and the
     # run keeps its crossing figures with the fit's reason as its note.
     set unfit [regexp -line {^sinefit: no fit figures, .*$} $post note]
     set result [dict create]
     dict for {name sense} $figures {
-        set where [expr {[string match fit_* $name] ? $postlog : $log}]
+        set where [expr {[string match fit_* $name] ? $postlog
+            : [string match stage_* $name] ? $stagelog : $log}]
         if {$unfit && [string match fit_* $name]} {
             if {[dict exists $found $name]} {
                 return -code error "figure $name printed with no fit figures, see $where"
@@ -403,7 +541,7 @@ proc ::tenphasor::bench::Finished {key status} {
     variable State
     lassign [dict get $State(prepared) $key] folder - run
     incr State(finished)
-    if {[catch {Read $folder $status [Figures $State(bench)]} result]} {
+    if {[catch {Read $folder $status $State(figures)} result]} {
         dict set State(results) $key [dict create error $result]
         set line "failed: $result"
     } else {
@@ -412,6 +550,10 @@ proc ::tenphasor::bench::Finished {key status} {
             [dict get $result err_max_deg] [dict get $result duty_min_pct] \
             [dict get $result duty_max_pct] [dict get $result swing_min_pct] \
             [dict get $result power_mw] [dict get $result period_err_ppm]]
+        if {[dict exists $result chain_min_deg]} {
+            append line [format ", chain %.1f to %.1f deg" [dict get $result chain_min_deg] \
+                [dict get $result chain_max_deg]]
+        }
         if {[dict exists $result note]} {
             append line ", no fit figures"
         }
@@ -443,7 +585,10 @@ proc ::tenphasor::bench::Value {value} {
 proc ::tenphasor::bench::Summary {keys heading} {
     variable State
     puts $heading
-    dict for {name sense} [Figures $State(bench)] {
+    dict for {name sense} $State(figures) {
+        if {$sense eq "value"} {
+            continue
+        }
         set measured [Measured $keys $name]
         if {[llength $measured] == 0} {
             puts [format "  %-16s %12s" $name "not measured"]
@@ -512,22 +657,39 @@ proc ::tenphasor::bench::main {arguments} {
     variable limits
     set settings [Options $arguments]
     dict with settings {}
-    set figures [Figures $bench]
+
+    # Chain and stages of the generator in the sizing record
+    variable post
+    variable stage_post
+    set chain 0
+    set count 0
+    if {$bench eq "phase"} {
+        set sizing [::tenphasor::record::read_file $::tenphasor::record::default_path]
+        set chain [ChainOf $sizing]
+        if {$stages} {
+            set count [StagesOf $sizing]
+        }
+    }
+    set figures [Figures $bench $chain $count]
+    set posts [list $post]
+    if {$count > 0} {
+        lappend posts $stage_post
+    }
 
     # Extraction, run folders and job scripts
-    variable post
     set base [::tenphasor::spice::command_folder $bench]
     set netlists ""
     if {$extracted} {
         set netlists [Extract $base]
     }
-    foreach path [list [Deck $bench] $post {*}[Netlists $netlists]] {
+    foreach path [list [Deck $bench] {*}$posts {*}[Netlists $netlists]] {
         if {![file readable $path]} {
             return -code error "bench: cannot read $path"
         }
     }
     array unset State
     set State(bench) $bench
+    set State(figures) $figures
     set State(prepared) [dict create]
     set State(results) [dict create]
     set State(finished) 0
@@ -536,7 +698,7 @@ proc ::tenphasor::bench::main {arguments} {
     set order {}
     set key 0
     foreach run $runs {
-        lassign [Prepare $base $bench $run $points $netlists] folder script
+        lassign [Prepare $base $bench $run $points $netlists $chain $count] folder script
         dict set State(prepared) $key [list $folder $script $run]
         lappend scripts $key $script
         lappend order [list $key $run]
@@ -614,10 +776,12 @@ proc ::tenphasor::bench::main {arguments} {
                 }
                 set values [lmap key $measured {dict get $State(results) $key $figure}]
                 lassign [statistics $values] mean sigma
-                set index [worst $sense $values]
                 puts "${figure}_mean = [Value $mean]"
                 puts "${figure}_sigma = [Value $sigma]"
-                puts "${figure}_worst = [Value [lindex $values $index]]"
+                if {$sense ne "value"} {
+                    set index [worst $sense $values]
+                    puts "${figure}_worst = [Value [lindex $values $index]]"
+                }
             }
         }
     }

@@ -156,9 +156,9 @@ proc ::tenphasor::spice::command_folder {kind} {
 }
 
 # run.sp in the folder: title, header, cells, the deck without its title,
-# then the run's parameters, which win because ngspice keeps the last .param.
-# The deck is taken to sit one folder below the project's.
-proc ::tenphasor::spice::write_deck {folder title header cells deck parameters} {
+# then the run's parameters, which win because ngspice keeps the last .param,
+# and any extra lines. The deck is taken to sit one folder below the project's.
+proc ::tenphasor::spice::write_deck {folder title header cells deck parameters {extra {}}} {
     set text [Slurp $deck]
     set body [join [lrange [split $text \n] 1 end] \n]
     regsub -all -line {^\.end\s*$} $body "" body
@@ -174,7 +174,7 @@ proc ::tenphasor::spice::write_deck {folder title header cells deck parameters} 
     dict for {name value} $parameters {
         lappend lines ".param $name=$value"
     }
-    lappend lines .end
+    lappend lines {*}$extra .end
     return [Write [file join $folder run.sp] "[join $lines \n]\n"]
 }
 

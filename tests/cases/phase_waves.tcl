@@ -30,6 +30,7 @@ proc ::phase_waves::bench_parts {name} {
     }
 
     set parameters {}
+    set saves {}
     set tran ""
     set control {}
     set inside 0
@@ -44,6 +45,8 @@ proc ::phase_waves::bench_parts {name} {
             }
         } elseif {[regexp {^\.(cs)?param\s} $line]} {
             lappend parameters $line
+        } elseif {[regexp {^\.save\s} $line]} {
+            lappend saves $line
         } elseif {[regexp {^\.tran\s} $line]} {
             set tran $line
         }
@@ -52,7 +55,7 @@ proc ::phase_waves::bench_parts {name} {
         error "$bench has no .tran line or no whole .control block"
     }
     set control [join $control \n]
-    return [dict create parameters $parameters tran $tran control $control]
+    return [dict create parameters $parameters saves $saves tran $tran control $control]
 }
 
 # Numeric value of a SPICE expression over plain numeric .param values
@@ -135,13 +138,17 @@ proc ::phase_waves::points {period phase duty pattern until vdd end
 #   -corners  corners of a quiet PWL source, which changes only the number
 #             of time points
 #   -frequency, -vdd, -load (ohms)
+#   -chain    a fake generator xdut with a pre-delay chain, as a dict: duty of
+#             clkp and clkn in percent (50 unless given), and in1 and in3 each
+#             as {rise DEGREES fall DEGREES}, the delay of each edge after the
+#             same edge of clkp or clkn, or as {flat VOLTS}
 proc ::phase_waves::deck {folder args} {
     variable outputs
 
     set options [dict create -frequency 860e6 -vdd 1.8 -load 324 \
         -phase {lo0 0 lo90 90 lo180 180 lo270 270} -duty {} -scale {} \
         -pattern {} -flat {} -until {} -levels {} -overshoot {} -sag {} -stop "" \
-        -corners 0 -bench phase.sp -set {}]
+        -corners 0 -bench phase.sp -set {} -chain {}]
     foreach {name value} $args {
         if {![dict exists $options $name]} {
             error "unknown option \"$name\""
@@ -217,6 +224,12 @@ proc ::phase_waves::deck {folder args} {
         lappend lines "+ )"
     }
 
+    # clkp and clkn, and a generator holding in1 and in3
+    set chain [dict get $options -chain]
+    if {[dict size $chain] > 0} {
+        lappend lines {*}[chain_lines $chain $frequency $vdd $end] ""
+    }
+
     # quiet source, corners off the period grid
     set corners [dict get $options -corners]
     if {$corners > 0} {
@@ -229,7 +242,7 @@ proc ::phase_waves::deck {folder args} {
 
     # supply, 1.8 V into 324 ohm is 10.000 mW
     lappend lines "Vdd vdd 0 {vdd}" "Rload vdd 0 [dict get $options -load]" "" \
-        $tran "" [dict get $parts control] .end
+        {*}[dict get $parts saves] $tran "" [dict get $parts control] .end
 
     ::tenphasor::spice::folder $folder
     set path [file join $folder deck.sp]
@@ -237,6 +250,49 @@ proc ::phase_waves::deck {folder args} {
     puts $channel [join $lines \n]
     close $channel
     return $path
+}
+
+# One PWL source, named and on its own node, from a list of points
+proc ::phase_waves::pwl {name node points} {
+    set lines [list "V$name $node 0 PWL("]
+    foreach {time level} $points {
+        lappend lines "+ $time $level"
+    }
+    lappend lines "+ )"
+    return $lines
+}
+
+# clkp and clkn at the input period, clkp centred like lo0 and clkn half a
+# period later, and the subckt xdut whose nets in1 and in3 follow them
+proc ::phase_waves::chain_lines {chain frequency vdd end} {
+    set period [expr {1.0/$frequency}]
+    set duty 50.0
+    if {[dict exists $chain duty]} {
+        set duty [dict get $chain duty]
+    }
+    set lines {}
+    set inner {}
+    foreach clock {clkp clkn} node {in1 in3} phase {0 180} {
+        lappend lines {*}[pwl $clock $clock [points $period $phase $duty 0 "" $vdd $end]]
+        if {![dict exists $chain $node]} {
+            error "-chain has no $node"
+        }
+        set shape [dict get $chain $node]
+        if {[dict exists $shape flat]} {
+            lappend inner "V$node $node 0 [dict get $shape flat]"
+            continue
+        }
+
+        # The pulse moves by the mean of the two delays and widens by their difference.
+        set rise [dict get $shape rise]
+        set fall [dict get $shape fall]
+        set centre [expr {$phase + ($rise + $fall)/2.0}]
+        set width [expr {$duty + ($fall - $rise)/3.6}]
+        lappend inner {*}[pwl $node $node [points $period $centre $width 0 "" $vdd $end]]
+    }
+    lappend lines "Xdut clkp clkn tp_fake_chain" ".subckt tp_fake_chain clkp clkn" \
+        {*}$inner ".ends"
+    return $lines
 }
 
 proc phase_case_deck {folder args} {

@@ -53,7 +53,7 @@ prints after each run.
 | `tenphasor model [-ab 3.4] [-G 10] [-a A] [-stages 1:6] [-fratio 1.0:4.0:0.05]` | phase error of the linear corrector model against f/fc |
 | `tenphasor size -emit [-out DIR] [-record FILE]` | writes the netlists from the record |
 | `tenphasor layout [-out DIR] [-record FILE]` | draws every cell in Magic into `build/` |
-| `tenphasor bench [-bench phase] [-corner tt,...] [-vdd 1.8] [-temp 27] [-f 860e6,...] [-param "name=v,... ..."] [-mc N] [-seed 1] [-sweep] [-extracted] [-jobs N] [-points N] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, or with `-extracted` on the generator with its correctors extracted from their layout, or the output-stage bench, at one point, a Monte Carlo or a sweep |
+| `tenphasor bench [-bench phase] [-corner tt,...] [-vdd 1.8] [-temp 27] [-f 860e6,...] [-param "name=v,... ..."] [-mc N] [-seed 1] [-sweep] [-extracted] [-stages] [-jobs N] [-points N] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, or with `-extracted` on the generator with its correctors extracted from their layout, or the output-stage bench, at one point, a Monte Carlo or a sweep, with `-stages` also the figures of every corrector stage |
 | `tenphasor symmetry -netlist FILE [-cell NAME]` | capacitance of the phase nets of an extracted netlist to ground and to each other, and its spread |
 | `tenphasor char -type L -w 1.0 [-wp 2.0] -l 0.15 [-cload 21f] [-corner ss] [-vdd 1.62] [-temp 125]` | gain, corner frequency and trip point of one inverter, checked against the hand calculation |
 | `tenphasor char -corrector [-corner tt]` | free-running frequency of one committed corrector |
@@ -280,6 +280,79 @@ sf 1.62 V -40 C, the corner that locks slowest, had not settled by then: at
 53 ppm and 0.22 degrees with 16 periods, and at 860 MHz 180 ppm against
 0.6 (`runs/phase_grid_settle_10.csv`, the same sweep with
 `-param nsettle=10`). The bench therefore keeps 16.
+
+### Pre-delay chain
+
+A generator can pass clkp and clkn each through a chain of two inverters
+(`tp_pre_delay`) before the first corrector. The chain outputs are the nets
+`in1` and `in3` of `tp_quad_gen`, and the first corrector then takes clkp,
+in1, clkn and in3. The chain's phase must stay between 45 and 150 degrees
+over the grid and under 180 degrees at 1.1 times 860 MHz, so the bench
+measures it at every point. The deck parameter `chain` turns this on. It is
+0 in `benches/phase.sp`, so signoff's runs save and print nothing of the
+chain, and `tenphasor bench` sets it to 1 for a record with a chain. The
+committed record has none, so the bench runs it with `chain` at 0.
+
+With `chain` at 1 the deck also saves clkp, clkn, `xdut.in1` and `xdut.in3`
+and prints six figures. Each edge of in1 in the window is measured from the
+latest edge of clkp in the same direction before it, at VDD/2, and likewise
+in3 from clkn. The delays are averaged over the window and never wrapped, so
+a chain slower than one period reads over 360 degrees.
+
+| figure | meaning |
+| --- | --- |
+| `chain_rise_in1_deg`, `chain_fall_in1_deg` | mean delay of the rising and the falling edges of in1 after those of clkp, in degrees of the input period |
+| `chain_rise_in3_deg`, `chain_fall_in3_deg` | the same for in3 after clkn |
+| `chain_min_deg`, `chain_max_deg` | least and largest of the four |
+
+A chain net that does not cross VDD/2 in the window, or that the run does
+not hold, stops the run with an `Error: phase bench:` line. `tenphasor bench`
+fails a run that prints a chain figure with the chain off or misses one with
+it on, and the worst of a sweep lists the least `chain_min_deg` and the
+largest `chain_max_deg`. The tests `chain-*` in `tests/phase.test` run the
+deck on a fake generator whose `in1` and `in3` are PWL sources.
+
+### Stage figures
+
+`-stages` also measures every corrector stage, whose outputs are the nets
+`s1_0` to `sN_3` of `tp_quad_gen`. The bench writes `stages.inc` into each
+run folder and includes it from `run.sp`, with the stage count from the
+record as the deck parameter `stages`. The include saves the stage outputs
+and writes them to `stage_waves.txt`, from just before the window to the end
+of the run, and the window and the count to `stage_window.txt`. After the
+sine fit, `benches/stages.py` prints for each stage K:
+
+| figure | meaning |
+| --- | --- |
+| `stage_K_f_mhz` | mean frequency of the four outputs over the window, from their rising crossings at VDD/2 |
+| `stage_K_period_err_ppm` | largest deviation of an output's period from the input period, from its edge spacing and from its count of rising edges, as for `period_err_ppm` |
+| `stage_K_err_90_deg`, `stage_K_err_180_deg`, `stage_K_err_270_deg` | mean signed pulse-centre error of output k against output 0, as for the LO outputs |
+| `stage_K_err_max_deg` | largest magnitude of the three |
+
+The script exits 1 with one line on a missing or garbled file, a column that
+is missing or beyond the stage count, or an output with fewer than two rising
+crossings in the window, and the run then fails. signoff's runs never include
+`stages.inc`. The outputs are read from the linearised waveforms, so their
+crossings can differ from those of the deck's `meas` in the last digits.
+
+On the committed record at tt, 1.8 V, 27 C and 860 MHz (`tenphasor bench
+-corner tt -f 860e6 -stages`) every stage runs at 860 MHz with a period
+error under 0.001 ppm, and the errors fall stage by stage.
+`stage_K_err_180_deg` reads 0.000000 at every stage, because the cascade
+and its differential input look the same half a period later with outputs k
+and k + 2 swapped.
+
+| stage | `err_90_deg`, `err_270_deg` | `err_max_deg` |
+| --- | --- | --- |
+| 1 | -15.0715 | 15.0715 |
+| 2 | -3.7777 | 3.7777 |
+| 3 | -1.2498 | 1.2498 |
+| 4 | -0.4837 | 0.4837 |
+| 5 | -0.1705 | 0.1705 |
+| 6 | -0.0626 | 0.0626 |
+
+The run took 27.4 s of wall time, against 22.7 and 25.5 s for two runs
+without `-stages` on this shared machine, and the LO figures did not change.
 
 ### Points a period
 
