@@ -6,10 +6,10 @@ export PDK_ROOT
 TENPHASOR = bin/tenphasor
 CONFIG = signoff/quad_gen.toml
 
-# The four-stage design, drawn and checked beside the record
-FOUR_STAGE = quad_gen_four_stage
+# Another sizing record, design/$(NAME).tcl, is built into build/$(NAME)
+NAME = quad_gen_four_stage
 
-.PHONY: all cells layout signoff test clean four_stage
+.PHONY: all cells layout signoff test clean design
 
 all: cells layout
 
@@ -22,9 +22,9 @@ layout:
 signoff: all
 	signoff run $(CONFIG)
 
-four_stage:
-	$(TENPHASOR) size -emit -record design/$(FOUR_STAGE).tcl -out build/$(FOUR_STAGE)/cells
-	$(TENPHASOR) layout -record design/$(FOUR_STAGE).tcl -out build/$(FOUR_STAGE)
+design:
+	$(TENPHASOR) size -emit -record design/$(NAME).tcl -out build/$(NAME)/cells
+	$(TENPHASOR) layout -record design/$(NAME).tcl -out build/$(NAME)
 
 test:
 	tclsh tests/all.tcl

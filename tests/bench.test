@@ -9,6 +9,9 @@ lappend auto_path [file join $root lib]
 source [file join $root tests helpers.tcl]
 package require tenphasor::bench
 
+# The committed design, as the command sets it up before preparing runs
+set ::tenphasor::bench::design [::tenphasor::bench::Design [file join $root design quad_gen.tcl]]
+
 proc refused {pattern args} {
     global tool
     lassign [run $tool bench {*}$args] status out err
@@ -728,5 +731,60 @@ test bench-4.2 {tt, 860 MHz with -stages prints the six figures of each of the s
     set stages [lsearch -all -inline $names stage_*]
     list $status [llength $names] [llength [lsort -unique $stages]] [lindex $stages end] $err
 } -result {0 51 36 stage_6_err_max_deg {}}
+
+# Designs other than the committed record
+test bench-10.1 {the committed record takes cells/, build/gds and signoff/quad_gen.toml} -body {
+    set design [::tenphasor::bench::Design [file join $root design quad_gen.tcl]]
+    list [dict get $design netlists] [dict get $design gds] [dict get $design config] \
+        [dict get $design drawn] [lindex [dict get $design cells] end]
+} -result {cells build/gds signoff/quad_gen.toml tp_quad_corrector tp_quad_gen}
+
+test bench-10.2 {another record takes its own build folder and configuration, and draws its chain} -body {
+    set design [::tenphasor::bench::Design [file join $root design quad_gen_four_stage.tcl]]
+    list [dict get $design netlists] [dict get $design gds] [dict get $design config] \
+        [dict get $design drawn] [dict get $design remake]
+} -result {build/quad_gen_four_stage/cells build/quad_gen_four_stage/gds signoff/quad_gen_four_stage.toml {tp_quad_corrector_1 tp_quad_corrector_2 tp_quad_corrector_3 tp_quad_corrector_4 tp_pre_delay} {make design NAME=quad_gen_four_stage}}
+
+test bench-10.3 {netlists of another record must exist and be newer than the record and the emitter} -setup {
+    set project [makeDirectory design_project]
+    file mkdir [file join $project design] [file join $project lib tenphasor]
+    file copy [file join $root design quad_gen_four_stage.tcl] [file join $project design]
+    foreach name {size.tcl record.tcl} {
+        file copy [file join $root lib tenphasor $name] [file join $project lib tenphasor]
+    }
+    set here [pwd]
+    cd $project
+    set saved $::tenphasor::bench::design
+} -body {
+    set ::tenphasor::bench::design [::tenphasor::bench::Design design/quad_gen_four_stage.tcl]
+    set found {}
+    lappend found [catch {::tenphasor::bench::Fresh} message] $message
+    file mkdir build/quad_gen_four_stage/cells
+    foreach cell [dict get $::tenphasor::bench::design cells] {
+        set path [file join build quad_gen_four_stage cells $cell.spice]
+        close [open $path w]
+        file mtime $path [expr {[clock seconds] + 60}]
+    }
+    lappend found [catch {::tenphasor::bench::Fresh} message] $message
+    file mtime design/quad_gen_four_stage.tcl [expr {[clock seconds] + 120}]
+    lappend found [catch {::tenphasor::bench::Fresh} message] $message
+} -cleanup {
+    set ::tenphasor::bench::design $saved
+    cd $here
+    removeDirectory design_project
+} -result {1 {bench: no netlist build/quad_gen_four_stage/cells/tp_inv_l_1.spice, run make design NAME=quad_gen_four_stage} 0 {} 1 {bench: build/quad_gen_four_stage/cells/tp_inv_l_1.spice is older than design/quad_gen_four_stage.tcl, run make design NAME=quad_gen_four_stage}}
+
+test bench-10.4 {a missing or bad record for -design exits 2 with one line before any run} -body {
+    global tool
+    set nine [makeFile "dict create stages \[lrepeat 9 {set_a {units 1 l 0.3 wn 0.42 wp 0.42} set_b {units 1 l 0.3 wn 0.42 wp 0.42} set_c {units 1 l 0.3 wn 0.42 wp 0.42}}\] out_stage {}" nine.tcl]
+    set found {}
+    foreach path [list no_such.tcl $nine] {
+        lassign [run $tool bench -design $path] status out err
+        lappend found $status [llength [split [string trim $err] \n]] [string trim $err]
+    }
+    set found
+} -cleanup {
+    removeFile nine.tcl
+} -match glob -result {2 1 {tenphasor: record no_such.tcl: no such file} 2 1 {tenphasor: record *nine.tcl: stages holds 9 sizings, at most 8}}
 
 cleanupTests

@@ -12,8 +12,10 @@ namespace eval ::tenphasor::bench {
     variable post benches/sinefit.py
     variable stage_post benches/stages.py
     variable limits signoff/quad_gen.limits.toml
-    variable config signoff/quad_gen.toml
-    variable cells {tp_inv_l tp_inv_s tp_inv_c tp_quad_corrector tp_out_stage tp_quad_gen}
+
+    # The design under test, set by Design: its record, netlist cells and
+    # where its netlists, layouts and signoff configuration lie
+    variable design {}
 
     # Figures in print order, with the sense of their worst
     variable figures {
@@ -74,6 +76,7 @@ namespace eval ::tenphasor::bench {
         points    {value ""}
         record    {value ""}
         keep      {path ""}
+        design    {path design/quad_gen.tcl}
     }
 }
 
@@ -209,7 +212,7 @@ proc ::tenphasor::bench::Options {arguments} {
     }
     return [dict create runs $points_list jobs $jobs points $points record $record \
         keep $keep mc $mc bench $bench names [dict keys [lindex $sets 0]] \
-        extracted $extracted stages $stages]
+        extracted $extracted stages $stages design_path $design]
 }
 
 # Deck parameters from "name=value,value name=value", as every combination.
@@ -255,44 +258,89 @@ proc ::tenphasor::bench::Label {name frequency seed {values {}}} {
     return $label
 }
 
-proc ::tenphasor::bench::Correctors {} {
-    variable cells
-    lsearch -all -inline -glob $cells tp_quad_corrector*
+# The design of a sizing record. The committed record design/quad_gen.tcl
+# takes its netlists from cells/, its layouts from build/gds and
+# signoff/quad_gen.toml; another record design/NAME.tcl takes them from
+# build/NAME/cells, build/NAME/gds and signoff/NAME.toml, which
+# make design NAME=NAME builds.
+proc ::tenphasor::bench::Design {path} {
+    set record [::tenphasor::record::read_file $path]
+    set name [file rootname [file tail $path]]
+    set cells [::tenphasor::record::netlist_cells $record]
+    set drawn [lsearch -all -inline -regexp $cells {^(tp_quad_corrector|tp_pre_delay)}]
+    if {$name eq "quad_gen"} {
+        set netlists cells
+        set build build
+        set remake "make layout"
+    } else {
+        set netlists [file join build $name cells]
+        set build [file join build $name]
+        set remake "make design NAME=$name"
+    }
+    dict create path $path name $name record $record cells $cells drawn $drawn \
+        netlists $netlists gds [file join $build gds] remake $remake \
+        config [file join signoff $name.toml]
 }
 
-# Netlists of the cells, the correctors taken from a folder of extracted
-# netlists when one is given
+# Netlists of the cells, the correctors and the chain taken from a folder of
+# extracted netlists when one is given
 proc ::tenphasor::bench::Netlists {{extracted ""}} {
-    variable cells
-    set correctors [Correctors]
-    lmap cell $cells {
-        if {$extracted ne "" && $cell in $correctors} {
+    variable design
+    set drawn [dict get $design drawn]
+    lmap cell [dict get $design cells] {
+        if {$extracted ne "" && $cell in $drawn} {
             file join $extracted $cell.spice
         } else {
-            file join cells $cell.spice
+            file join [dict get $design netlists] $cell.spice
         }
     }
 }
 
-# Extracts the correctors from their GDS into the command's folder, and
-# returns the folder of their netlists
+# Netlists written from a record other than the committed one must be newer
+# than the record and the emitter.
+proc ::tenphasor::bench::Fresh {} {
+    variable design
+    if {[dict get $design name] eq "quad_gen"} {
+        return
+    }
+    set sources [list [dict get $design path] lib/tenphasor/size.tcl lib/tenphasor/record.tcl]
+    foreach cell [dict get $design cells] {
+        set path [file join [dict get $design netlists] $cell.spice]
+        if {![file isfile $path]} {
+            return -code error "bench: no netlist $path, run [dict get $design remake]"
+        }
+        foreach source $sources {
+            if {[file mtime $path] < [file mtime $source]} {
+                return -code error "bench: $path is older than $source, run [dict get $design remake]"
+            }
+        }
+    }
+}
+
+# Extracts the correctors and the chain from their GDS into the command's
+# folder, and returns the folder of their netlists
 proc ::tenphasor::bench::Extract {base} {
-    variable config
-    set correctors [Correctors]
+    variable design
+    set correctors [dict get $design drawn]
+    set config [dict get $design config]
+    set remake [dict get $design remake]
 
     # Layout present and newer than its sources
-    set sources [list design/quad_gen.tcl lib/tenphasor/layout.tcl lib/tenphasor/record.tcl \
+    set sources [list [dict get $design path] lib/tenphasor/layout.tcl lib/tenphasor/record.tcl \
         {*}[lsort [glob -nocomplain layout/*.tcl]]]
     foreach cell $correctors {
-        set gds [file join build gds $cell.gds]
+        set gds [file join [dict get $design gds] $cell.gds]
         if {![file isfile $gds]} {
-            return -code error "bench: no layout $gds, run make layout"
+            return -code error "bench: no layout $gds, run $remake"
         }
         foreach source $sources {
             if {[file mtime $gds] < [file mtime $source]} {
-                return -code error "bench: $gds is older than $source, run make layout"
+                return -code error "bench: $gds is older than $source, run $remake"
             }
         }
+    }
+    if {![file isfile $config]} {
+        return -code error "bench: no signoff configuration $config for the extraction"
     }
     if {[auto_execok signoff] eq ""} {
         return -code error "bench: signoff is not on PATH"
@@ -325,15 +373,14 @@ proc ::tenphasor::bench::Extract {base} {
     return $folder
 }
 
-# Whether the generator of a sizing record has a pre-delay chain, as 0 or 1.
-# The record does not describe a chain yet, so none has one.
+# Whether the generator of a sizing record has a pre-delay chain, as 0 or 1
 proc ::tenphasor::bench::ChainOf {record} {
-    return 0
+    expr {[llength [::tenphasor::record::chain $record]] > 0}
 }
 
 # Corrector stages of the generator of a sizing record
 proc ::tenphasor::bench::StagesOf {record} {
-    dict get $record stages
+    llength [::tenphasor::record::stage_cells $record]
 }
 
 # Saves and control lines of the stage outputs, for benches/stages.py. The
@@ -661,10 +708,12 @@ proc ::tenphasor::bench::main {arguments} {
     # Chain and stages of the generator in the sizing record
     variable post
     variable stage_post
+    variable design
+    set design [Design $design_path]
     set chain 0
     set count 0
     if {$bench eq "phase"} {
-        set sizing [::tenphasor::record::read_file $::tenphasor::record::default_path]
+        set sizing [dict get $design record]
         set chain [ChainOf $sizing]
         if {$stages} {
             set count [StagesOf $sizing]
@@ -678,6 +727,7 @@ proc ::tenphasor::bench::main {arguments} {
 
     # Extraction, run folders and job scripts
     set base [::tenphasor::spice::command_folder $bench]
+    Fresh
     set netlists ""
     if {$extracted} {
         set netlists [Extract $base]

@@ -102,7 +102,7 @@ corrector it writes to the edge table (`tclsh lib/tenphasor/topology.tcl
 | `tenphasor model [-ab 3.4] [-G 10] [-a A] [-stages 1:6] [-fratio 1.0:4.0:0.05]` | phase error of the linear corrector model against f/fc |
 | `tenphasor size -emit [-out DIR] [-record FILE]` | writes the netlists from the record |
 | `tenphasor layout [-out DIR] [-record FILE]` | draws every cell in Magic into `build/` |
-| `tenphasor bench [-bench phase] [-corner tt,...] [-vdd 1.8] [-temp 27] [-f 860e6,...] [-param "name=v,... ..."] [-mc N] [-seed 1] [-sweep] [-extracted] [-stages] [-jobs N] [-points N] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, or with `-extracted` on the generator with its correctors extracted from their layout, or the output-stage bench, at one point, a Monte Carlo or a sweep, with `-stages` also the figures of every corrector stage |
+| `tenphasor bench [-bench phase] [-corner tt,...] [-vdd 1.8] [-temp 27] [-f 860e6,...] [-param "name=v,... ..."] [-mc N] [-seed 1] [-sweep] [-extracted] [-design FILE] [-stages] [-jobs N] [-points N] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, or with `-extracted` on the generator with its correctors extracted from their layout, or the output-stage bench, at one point, a Monte Carlo or a sweep, with `-stages` also the figures of every corrector stage |
 | `tenphasor symmetry -netlist FILE [-cell NAME]` | capacitance of the phase nets of an extracted netlist to ground and to each other, and its spread |
 | `tenphasor char -type L -w 1.0 [-wp 2.0] -l 0.15 [-cload 21f] [-corner ss] [-vdd 1.62] [-temp 125]` | gain, corner frequency and trip point of one inverter, checked against the hand calculation |
 | `tenphasor char -corrector [-corner tt]` | free-running frequency of one committed corrector |
