@@ -3,7 +3,7 @@
 # Run by tenphasor layout, which sets ::tplayout::params (record, out) first.
 
 set here [file dirname [file normalize [info script]]]
-foreach part {rules inverter corrector out_stage} {
+foreach part {rules inverter corrector pre_delay out_stage} {
     source [file join $here $part.tcl]
 }
 
@@ -31,9 +31,12 @@ proc ::tplayout::build {record out} {
     }
     set sizes [dict create tp_quad_corrector [corrector $record]]
     dict set sizes tp_out_stage [dict filter [out_stage $record] key width height]
+    if {[dict exists $record chain] && [llength [dict get $record chain]] > 0} {
+        dict set sizes tp_pre_delay [pre_delay [dict get $record chain]]
+    }
 
     writeall force
-    foreach cell [concat [dict keys $cells] tp_quad_corrector tp_out_stage] {
+    foreach cell [concat [dict keys $cells] [dict keys $sizes]] {
         load $cell
         select top cell
         gds write [file join .. gds $cell.gds]

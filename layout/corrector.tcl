@@ -161,22 +161,38 @@ proc ::tplayout::contact_column {orient type x y_top w} {
     list $y0 [expr {$y0 + $span}]
 }
 
-# One inverter in the upper row frame, turned by orient. Returns its columns.
+# One inverter in the upper row frame, turned by orient. Returns its columns
+# with the right ends of both diffusions (n_right, p_right).
+# An unflipped device may give the NMOS and PMOS their own finger counts
+# (nf_n, nf_p, nf the larger). Both diffusions then start at x0, and the
+# fingers of the larger device past the other's end reach only the gate bar.
 proc ::tplayout::draw_inverter {frame device x0 flip orient} {
     dict with frame {}
     set wn [dict get $device wn]
     set wp [dict get $device wp]
     set l [dict get $device l]
     set columns [inverter_columns $device $x0 $flip]
-    set x1 [dict get $columns x1]
     set n_bottom [expr {$n_top - $wn}]
     set p_top [expr {$p_bottom + $wp}]
+    set nf [dict get $device nf]
+    set nf_n [expr {[dict exists $device nf_n] ? [dict get $device nf_n] : $nf}]
+    set nf_p [expr {[dict exists $device nf_p] ? [dict get $device nf_p] : $nf}]
+    if {$flip && ($nf_n != $nf || $nf_p != $nf)} {
+        return -code error "corrector: a flipped inverter needs equal NMOS and PMOS finger counts"
+    }
+    set step [expr {$l + 0.28}]
+    set n_right [expr {$x0 + 0.29 + $nf_n * $step}]
+    set p_right [expr {$x0 + 0.29 + $nf_p * $step}]
 
     # diffusions and gates
-    orect $orient ndiff $x0 $n_bottom $x1 $n_top
-    orect $orient pdiff $x0 $p_bottom $x1 $p_top
+    orect $orient ndiff $x0 $n_bottom $n_right $n_top
+    orect $orient pdiff $x0 $p_bottom $p_right $p_top
+    set finger 0
     foreach gx [dict get $columns gates] {
-        orect $orient poly $gx [expr {$n_bottom - 0.13}] [expr {$gx + $l}] [expr {$p_top + 0.13}]
+        set low [expr {$finger < $nf_n ? $n_bottom - 0.13 : $bar_low}]
+        set high [expr {$finger < $nf_p ? $p_top + 0.13 : $bar_high}]
+        orect $orient poly $gx $low [expr {$gx + $l}] $high
+        incr finger
     }
 
     # gate bar and pad
@@ -200,16 +216,26 @@ proc ::tplayout::draw_inverter {frame device x0 flip orient} {
 
     # sources to the taps on local interconnect
     foreach x [dict get $columns sources] {
-        lassign [contact_column $orient ndc $x $n_top $wn] low high
-        orect $orient li [expr {$x - 0.085}] $tap_low [expr {$x + 0.085}] [expr {$high + 0.08}]
-        lassign [contact_column $orient pdc $x $p_top $wp] low high
-        orect $orient li [expr {$x - 0.085}] [expr {$low - 0.08}] [expr {$x + 0.085}] [expr {$top - 0.085}]
+        if {$x < $n_right} {
+            lassign [contact_column $orient ndc $x $n_top $wn] low high
+            orect $orient li [expr {$x - 0.085}] $tap_low [expr {$x + 0.085}] [expr {$high + 0.08}]
+        }
+        if {$x < $p_right} {
+            lassign [contact_column $orient pdc $x $p_top $wp] low high
+            orect $orient li [expr {$x - 0.085}] [expr {$low - 0.08}] [expr {$x + 0.085}] [expr {$top - 0.085}]
+        }
     }
 
     # drains joined across the gap, and the drain bar
     foreach x [dict get $columns drains] {
-        lassign [contact_column $orient ndc $x $n_top $wn] low high
-        lassign [contact_column $orient pdc $x $p_top $wp] - high
+        set low [expr {$drain_y - 0.085}]
+        set high [expr {$drain_y + 0.085}]
+        if {$x < $n_right} {
+            lassign [contact_column $orient ndc $x $n_top $wn] low
+        }
+        if {$x < $p_right} {
+            lassign [contact_column $orient pdc $x $p_top $wp] - high
+        }
         orect $orient li [expr {$x - 0.085}] [expr {$low - 0.08}] [expr {$x + 0.085}] [expr {$high + 0.08}]
         orect $orient mcon [expr {$x - 0.085}] [expr {$drain_y - 0.085}] [expr {$x + 0.085}] [expr {$drain_y + 0.085}]
     }
@@ -219,7 +245,7 @@ proc ::tplayout::draw_inverter {frame device x0 flip orient} {
     }
     orect $orient m1 [expr {[tcl::mathfunc::min {*}$reached] - 0.145}] [expr {$drain_y - 0.115}] \
         [expr {[tcl::mathfunc::max {*}$reached] + 0.145}] [expr {$drain_y + 0.115}]
-    return $columns
+    dict replace $columns n_right $n_right p_right $p_right
 }
 
 # A metal-1 stub from a pad at height y_from down to a lane at y_lane, with

@@ -164,6 +164,77 @@ test layout-3.5 {a record wider than the corrector frame exits 2 before Magic ru
     removeFile wide_set_a.tcl
 } -result {2 1 0 1}
 
+# Fingers of the pre-delay chain, read without Magic
+source [file join $root layout pre_delay.tcl]
+
+proc fits {chain} {
+    if {[catch {::tplayout::pre_delay_fits $chain} message]} {
+        return $message
+    }
+    return fits
+}
+
+proc fingers {wn wp} {
+    set fingers [::tplayout::chain_fingers [dict create wn $wn wp $wp l 0.18]]
+    lmap key {nf_n wn nf_p wp nf} {
+        set value [dict get $fingers $key]
+        if {![string is integer $value]} {
+            set value [format %.4f $value]
+        }
+        set value
+    }
+}
+
+test layout-5.1 {the two-inverter chain fits, its 0.84 um NMOS as two fingers of 0.42 um} -body {
+    list [fits {{wn 0.42 wp 1.26 l 0.18} {wn 0.84 wp 1.68 l 0.18}}] [fingers 0.42 1.26] [fingers 0.84 1.68]
+} -result {fits {1 0.4200 1 1.2600 1} {2 0.4200 2 0.8400 2}}
+
+test layout-5.2 {each device takes its own least count, the larger one setting the columns} -body {
+    list [fingers 0.42 1.31] [fingers 0.84 1.26] [fingers 2.0 4.0] [fingers 0.50 1.30]
+} -result {{1 0.4200 2 0.6550 2} {2 0.4200 1 1.2600 2} {4 0.5000 4 1.0000 4} {1 0.5000 1 1.3000 1}}
+
+test layout-5.3 {a finger width off the 5 nm grid fails, and one on it fits} -body {
+    list [fits {{wn 0.42 wp 1.26 l 0.18} {wn 0.865 wp 1.68 l 0.18}}] \
+        [fits {{wn 0.42 wp 1.26 l 0.18} {wn 0.87 wp 1.68 l 0.18}}] \
+        [fits {{wn 0.42 wp 2.605 l 0.18} {wn 0.84 wp 1.68 l 0.18}}]
+} -result {{pre_delay: inverter 2 wn 0.865 um gives 2 fingers of 0.4325 um, off the 5 nm grid} fits {pre_delay: inverter 1 wp 2.605 um gives 3 fingers of 0.8683 um, off the 5 nm grid}}
+
+test layout-5.4 {an NMOS just past the frame splits into fingers under the models' 0.42 um and fails} -body {
+    list [fits {{wn 0.50 wp 1.30 l 0.15} {wn 0.51 wp 1.30 l 0.15}}] \
+        [fits {{wn 0.42 wp 1.26 l 0.18} {wn 0.80 wp 1.68 l 0.18}}]
+} -result {{pre_delay: inverter 2 wn 0.51 um gives 2 fingers of 0.255 um, under the 0.42 um the device models start at} {pre_delay: inverter 2 wn 0.80 um gives 2 fingers of 0.4 um, under the 0.42 um the device models start at}}
+
+test layout-5.5 {a gate length off the grid and a missing width fail} -body {
+    list [fits {{wn 0.42 wp 1.26 l 0.182}}] [fits {{wn 0.42 l 0.18}}]
+} -result {{pre_delay: inverter 1 l 0.182 um is off the 5 nm grid} {pre_delay: inverter 1 has no usable wp in "wn 0.42 l 0.18"}}
+
+# The count of inverters is the record reader's to judge.
+test layout-5.6 {an odd or an empty chain is not the fit check's business} -body {
+    list [fits {{wn 0.42 wp 1.26 l 0.18} {wn 0.84 wp 1.68 l 0.18} {wn 0.84 wp 1.68 l 0.18}}] [fits {}]
+} -result {fits fits}
+
+test layout-5.7 {the record reader refuses an odd and an empty chain for what they are} -body {
+    set record [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
+    lmap chain {{{wn 0.42 wp 1.26 l 0.18}} {}} {
+        dict set record chain $chain
+        set refused [catch {tenphasor::record::validate $record} message]
+        list $refused [string match "*unknown key*" $message]
+    }
+} -result {{1 0} {1 0}}
+
+test layout-5.8 {a record whose chain cannot be drawn exits 2 before Magic runs} -setup {
+    set record [tenphasor::record::read_file [file join $root design quad_gen.tcl]]
+    dict set record chain {{wn 0.42 wp 1.26 l 0.18} {wn 0.80 wp 1.68 l 0.18}}
+    set path [makeFile [list dict create {*}$record] narrow_chain.tcl]
+    set out [file join [temporaryDirectory] narrow_chain]
+} -body {
+    set result [layout_run -record $path -out $out]
+    list {*}[lrange $result 0 1] [file exists [file join $out gds]] \
+        [string match "*pre_delay: inverter 2 wn 0.80 um gives 2 fingers*" [lindex $result 2]]
+} -cleanup {
+    removeFile narrow_chain.tcl
+} -result {2 1 0 1}
+
 # The sizing table's reader, without drawing
 source [file join $root layout corrector_nodes.tcl]
 

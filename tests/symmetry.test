@@ -337,4 +337,97 @@ test symmetry-7.3 {a coupling between out1 and in2 adds to the totals of nodes 1
     list $status [lmap k {0 1 2 3} {dict get $found node_total_${k}_ff}] [dict get $found node_diff_ff]
 } -result {0 {29.1790 29.6790 29.6790 29.1790} 0.0000}
 
+# Pre-delay chains
+set chain_even [file join $cases symmetry_chain_even.spice]
+
+proc chain_variant {name map} {
+    global chain_even
+    makeFile [string map $map [slurp $chain_even]] $name.spice
+}
+
+# Status and both chain differences, with VSS capacitors moved by fF
+proc chain_case {name changes} {
+    set map {}
+    dict for {net change} $changes {
+        set value [dict get {clkp 1.28 clkn 1.28 d1_1 0.44 d3_1 0.44 in1 0.53 in3 0.53} $net]
+        set old [expr {$value * 1e-15}]
+        lappend map "VSS $net [format %g $old]" [format "VSS %s %.2ff" $net [expr {$value + $change}]]
+    }
+    lassign [figures [chain_variant $name $map]] status found err
+    if {$status != 0} {
+        return [list $status $found $err]
+    }
+    list $status [dict get $found chain_diff_ff] [dict get $found chain_total_diff_ff]
+}
+
+test symmetry-8.1 {mirrored chains print every net to ground and in total, and read 0} -body {
+    figures $chain_even -cell tp_pre_delay
+} -result {0 {cap_clkp_ff 1.4600 cap_d1_1_ff 0.7600 cap_in1_ff 0.6500 cap_clkn_ff 1.4600 cap_d3_1_ff 0.7600 cap_in3_ff 0.6500 total_clkp_ff 1.5800 total_d1_1_ff 0.9723 total_in1_ff 0.8138 total_clkn_ff 1.5800 total_d3_1_ff 0.9723 total_in3_ff 0.8138 chain_diff_ff 0.0000 chain_total_diff_ff 0.0000} {}}
+
+test symmetry-8.2 {clkn 0.46 fF heavier and in1 0.44 fF heavier} -body {
+    chain_case chain_first {clkn 0.46 in1 0.44}
+} -result {0 0.4600 0.4600}
+
+test symmetry-8.3 {clkp 0.44 fF heavier and in3 0.46 fF heavier} -body {
+    chain_case chain_last {clkp 0.44 in3 0.46}
+} -result {0 0.4600 0.4600}
+
+test symmetry-8.4 {d3_1 0.44 fF lighter alone} -body {
+    chain_case chain_inner {d3_1 -0.44}
+} -result {0 0.4400 0.4400}
+
+# Total of d1_1 by hand from symmetry_chain_even.spice: VDD (0.32) and VSS
+# (0.44), then clkp (0.078), in1 (0.13) and d3_1 (0.0043).
+test symmetry-8.5 {total of d1_1 by hand} -body {
+    lassign [figures $chain_even] status found
+    list $status [dict get $found total_d1_1_ff] [format %.4f [expr {0.32 + 0.44 + 0.078 + 0.13 + 0.0043}]]
+} -result {0 0.9723 0.9723}
+
+test symmetry-8.6 {a coupling from clkp to d3_1 moves two totals and no ground figure} -body {
+    lassign [figures [chain_variant chain_cross {.ends "Cplant clkp d3_1 0.3f\n.ends"}]] status found
+    list $status [dict get $found total_clkp_ff] [dict get $found total_d3_1_ff] \
+        [dict get $found chain_diff_ff] [dict get $found chain_total_diff_ff]
+} -result {0 1.8800 1.2723 0.0000 0.3000}
+
+test symmetry-8.7 {the same coupling with its mirror image, clkn to d1_1, reads 0} -body {
+    lassign [figures [chain_variant chain_crossed {.ends "Cplant clkp d3_1 0.3f\nCmirror clkn d1_1 0.3f\n.ends"}]] status found
+    list $status [dict get $found total_clkn_ff] [dict get $found chain_diff_ff] [dict get $found chain_total_diff_ff]
+} -result {0 1.8800 0.0000 0.0000}
+
+test symmetry-8.8 {a generator with clkp and clkn beside lo0 to lo270 is read by its phase nets} -body {
+    set path [makeFile [string map {inp clkp inn clkn} [slurp [file join $cases symmetry_two_cells.spice]]] clock_ports.spice]
+    lassign [figures $path -cell tp_quad_gen] status found
+    list $status [dict keys $found]
+} -result {0 {cap_lo0_ff cap_lo90_ff cap_lo180_ff cap_lo270_ff couple_lo0_lo90_ff couple_lo0_lo180_ff couple_lo0_lo270_ff couple_lo90_lo180_ff couple_lo90_lo270_ff couple_lo180_lo270_ff cap_diff_ff couple_diff_ff}}
+
+test symmetry-9.1 {a chain net missing from the ports} -body {
+    refused {*symmetry_chain_missing.spice line 2: chain net clkn missing from the ports of tp_pre_delay} \
+        -netlist [file join $cases symmetry_chain_missing.spice]
+} -result {1 1 1 {}}
+
+test symmetry-9.2 {an inner net with no partner in the other chain} -body {
+    refused {*symmetry_chain_unpaired.spice: chain net d1_1 has no d3_1 to pair with} \
+        -netlist [file join $cases symmetry_chain_unpaired.spice]
+} -result {1 1 1 {}}
+
+test symmetry-9.3 {a garbled value} -body {
+    refused {*symmetry_chain_garbled.spice line 21: value ".e-16" is not a number: "Cw10 VSS d3_1 .e-16"} \
+        -netlist [file join $cases symmetry_chain_garbled.spice]
+} -result {1 1 1 {}}
+
+test symmetry-9.4 {a capacitor line with three fields} -body {
+    refused {*line 22: capacitor with fewer than four fields: "Cw11 VSS in15.3e-16"} \
+        -netlist [chain_variant chain_fields {"VSS in1 5.3e-16" "VSS in15.3e-16"}]
+} -result {1 1 1 {}}
+
+test symmetry-9.5 {chains that skip an inner pair} -body {
+    refused {*: the chains skip d1_1 and d3_1} -netlist [chain_variant chain_gap {d1_1 d1_2 d3_1 d3_2}]
+} -result {1 1 1 {}}
+
+test symmetry-9.6 {a chain net with no capacitor} -body {
+    refused {*: no capacitance on in3} -netlist [chain_variant chain_bare {
+        "Cw6 VDD in3 1.2e-16" "" "Cw12 VSS in3 5.3e-16" "" "Cw19 clkn in3 3.1e-17" ""
+        "Cw21 d3_1 in3 1.3e-16" "" "Cw23 in1 in3 2.8e-18" ""}]
+} -result {1 1 1 {}}
+
 cleanupTests

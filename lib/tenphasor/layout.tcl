@@ -22,11 +22,16 @@ proc ::tenphasor::layout::main {arguments} {
     set out [file normalize [dict get $given out]]
 
     # The record is read here first, so a bad one stops before Magic starts,
-    # as does a device wider than the corrector frame holds.
+    # as does a device wider than the corrector frame holds or a chain
+    # inverter that the pre-delay cell cannot draw.
     set record [::tenphasor::record::read_file $record_path]
     namespace eval ::tplayout {}
     source [file join $root layout corrector.tcl]
+    source [file join $root layout pre_delay.tcl]
     if {[catch {::tplayout::corrector_fits [::tplayout::corrector_plan $record]} message]} {
+        return -code error -errorcode {TENPHASOR RECORD} "layout: $message"
+    }
+    if {[dict exists $record chain] && [catch {::tplayout::pre_delay_fits [dict get $record chain]} message]} {
         return -code error -errorcode {TENPHASOR RECORD} "layout: $message"
     }
 

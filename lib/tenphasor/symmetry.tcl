@@ -1,11 +1,11 @@
 # tenphasor symmetry: capacitance and coupling of the phase nets of an
-# extracted netlist
+# extracted netlist, or of the two chains of a pre-delay cell
 
 package require Tcl 8.6
 package require tenphasor::cli
 
 namespace eval ::tenphasor::symmetry {
-    namespace export read_netlist sums differences nodes main
+    namespace export read_netlist sums differences nodes chain_sums chain_differences main
 
     variable options {
         netlist {path ""}
@@ -19,11 +19,21 @@ namespace eval ::tenphasor::symmetry {
     }
 }
 
-# Reads one subckt of a flat extracted netlist. Returns a dict of path,
-# cell, phase (the phase nets in port order), groups (each four nets in
-# phase order) and capacitors (each {line net net fF}, pieces folded).
+# Reads one subckt of a flat extracted netlist. Returns a dict of kind,
+# path, cell and capacitors (each {line net net fF}, pieces folded). A
+# phase reading adds phase (the phase nets in port order) and groups (each
+# four nets in phase order), a chain reading nets (both chains from the
+# clock to the output) and pairs (the nets that mirror each other).
 proc ::tenphasor::symmetry::read_netlist {path {cell ""}} {
-    variable suffixes
+    set subckt [ReadSubckt $path $cell]
+    if {[IsChain [dict get $subckt ports]]} {
+        return [ReadChain $subckt]
+    }
+    ReadPhase $subckt
+}
+
+# The subckt picked, with the file's lines and the subckt's header
+proc ::tenphasor::symmetry::ReadSubckt {path cell} {
     if {![file isfile $path]} {
         return -code error "symmetry: $path: no such file"
     }
@@ -84,8 +94,19 @@ proc ::tenphasor::symmetry::read_netlist {path {cell ""}} {
     set start [lindex $starts 0]
     lassign [lindex $lines $start] at header
     set words [regexp -all -inline {\S+} $header]
-    set name [lindex $words 1]
-    set ports [lrange $words 2 end]
+    dict create path $path lines $lines start $start at $at \
+        name [lindex $words 1] ports [lrange $words 2 end]
+}
+
+# A subckt with a port clkp or clkn and no phase 0 net (in0, out0, lo0) is
+# a pre-delay cell
+proc ::tenphasor::symmetry::IsChain {ports} {
+    expr {("clkp" in $ports || "clkn" in $ports) && [lsearch -regexp $ports {\D0$}] < 0}
+}
+
+# Phase nets of the ports, in groups of four
+proc ::tenphasor::symmetry::ReadPhase {subckt} {
+    dict with subckt {}
 
     # Phase nets by name
     set found [dict create]
@@ -122,8 +143,57 @@ proc ::tenphasor::symmetry::read_netlist {path {cell ""}} {
         if {$port ni [concat {*}$groups]} continue
         set port
     }]
+    dict create kind phase path $path cell $name phase $phase groups $groups \
+        capacitors [Capacitors $subckt]
+}
 
-    # Capacitors up to .ends
+# Nets of the two chains, from clkp through d1_1 and on to in1 and from
+# clkn through d3_1 and on to in3, each paired with its mirror image
+proc ::tenphasor::symmetry::ReadChain {subckt} {
+    dict with subckt {}
+    foreach net {clkp clkn in1 in3} {
+        if {$net ni $ports} {
+            return -code error "symmetry: $path line $at: chain net $net missing from the ports of $name"
+        }
+    }
+    set capacitors [Capacitors $subckt]
+
+    # Inner nets, from the capacitors that reach them
+    set inner [dict create 1 {} 3 {}]
+    foreach capacitor $capacitors {
+        foreach net [lrange $capacitor 1 2] {
+            if {[regexp {^d([13])_([0-9]+)$} $net -> side index] && $index ni [dict get $inner $side]} {
+                dict lappend inner $side $index
+            }
+        }
+    }
+    foreach {side other} {1 3 3 1} {
+        foreach index [dict get $inner $side] {
+            if {$index ni [dict get $inner $other]} {
+                return -code error "symmetry: $path: chain net d${side}_$index has no d${other}_$index to pair with"
+            }
+        }
+    }
+    set indices [lsort -integer [dict get $inner 1]]
+    for {set index 1} {$index <= [llength $indices]} {incr index} {
+        if {[lindex $indices $index-1] != $index} {
+            return -code error "symmetry: $path: the chains skip d1_$index and d3_$index"
+        }
+    }
+
+    set pairs [list {clkp clkn}]
+    foreach index $indices {
+        lappend pairs [list d1_$index d3_$index]
+    }
+    lappend pairs {in1 in3}
+    set nets [concat [lmap pair $pairs {lindex $pair 0}] [lmap pair $pairs {lindex $pair 1}]]
+    dict create kind chain path $path cell $name nets $nets pairs $pairs capacitors $capacitors
+}
+
+# Capacitors of the subckt up to .ends
+proc ::tenphasor::symmetry::Capacitors {subckt} {
+    variable suffixes
+    dict with subckt {}
     set capacitors {}
     set ended 0
     foreach entry [lrange $lines $start+1 end] {
@@ -173,8 +243,7 @@ proc ::tenphasor::symmetry::read_netlist {path {cell ""}} {
     if {!$ended} {
         return -code error "symmetry: $path line $at: .subckt $name has no .ends"
     }
-
-    dict create path $path cell $name phase $phase groups $groups capacitors $capacitors
+    return $capacitors
 }
 
 # Capacitance of each phase net to ground (any net that is not a phase net)
@@ -295,6 +364,56 @@ proc ::tenphasor::symmetry::nodes {groups figures} {
     }
 }
 
+# Capacitance of each chain net to ground (any net outside the chains) and
+# its total with every coupling to another chain net, in fF
+proc ::tenphasor::symmetry::chain_sums {reading} {
+    set nets [dict get $reading nets]
+    set ground [dict create]
+    set total [dict create]
+    foreach net $nets {
+        dict set ground $net 0.0
+        dict set total $net 0.0
+    }
+    set touched {}
+    foreach capacitor [dict get $reading capacitors] {
+        lassign $capacitor number first second value
+        if {$first eq $second} {
+            continue
+        }
+        foreach net [list $first $second] other [list $second $first] {
+            if {$net ni $nets} {
+                continue
+            }
+            dict set total $net [expr {[dict get $total $net] + $value}]
+            if {$other ni $nets} {
+                dict set ground $net [expr {[dict get $ground $net] + $value}]
+            }
+            lappend touched $net
+        }
+    }
+    foreach net $nets {
+        if {$net ni $touched} {
+            return -code error "symmetry: [dict get $reading path]: no capacitance on $net"
+        }
+    }
+    dict create ground $ground total $total
+}
+
+# Largest difference within a pair, to ground and in total, in fF
+proc ::tenphasor::symmetry::chain_differences {pairs figures} {
+    set result {}
+    foreach kind {ground total} {
+        set values [dict get $figures $kind]
+        set largest 0.0
+        foreach pair $pairs {
+            lassign $pair first second
+            set largest [expr {max($largest, abs([dict get $values $first] - [dict get $values $second]))}]
+        }
+        lappend result $largest
+    }
+    return $result
+}
+
 proc ::tenphasor::symmetry::main {arguments} {
     variable options
     set settings [::tenphasor::cli::options symmetry $options $arguments]
@@ -303,6 +422,18 @@ proc ::tenphasor::symmetry::main {arguments} {
     }
 
     set reading [read_netlist [dict get $settings netlist] [dict get $settings cell]]
+    if {[dict get $reading kind] eq "chain"} {
+        set figures [chain_sums $reading]
+        lassign [chain_differences [dict get $reading pairs] $figures] chain_diff chain_total_diff
+        foreach kind {ground total} prefix {cap total} {
+            dict for {net value} [dict get $figures $kind] {
+                puts [format "%s_%s_ff = %.4f" $prefix $net $value]
+            }
+        }
+        puts [format "chain_diff_ff = %.4f" $chain_diff]
+        puts [format "chain_total_diff_ff = %.4f" $chain_total_diff]
+        return
+    }
     set figures [sums $reading]
     lassign [differences [dict get $reading groups] $figures] cap_diff couple_diff
     set nodes [nodes [dict get $reading groups] $figures]

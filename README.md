@@ -54,7 +54,7 @@ prints after each run.
 | `tenphasor size -emit [-out DIR] [-record FILE]` | writes the netlists from the record |
 | `tenphasor layout [-out DIR] [-record FILE]` | draws every cell in Magic into `build/` |
 | `tenphasor bench [-bench phase] [-corner tt,...] [-vdd 1.8] [-temp 27] [-f 860e6,...] [-param "name=v,... ..."] [-mc N] [-seed 1] [-sweep] [-extracted] [-jobs N] [-points N] [-record NAME] [-keep DIR]` | the phase bench on the schematic generator, or with `-extracted` on the generator with its correctors extracted from their layout, or the output-stage bench, at one point, a Monte Carlo or a sweep |
-| `tenphasor symmetry -netlist FILE [-cell NAME]` | capacitance of the phase nets of an extracted netlist to ground and to each other, and its spread |
+| `tenphasor symmetry -netlist FILE [-cell NAME]` | capacitance of the phase nets of an extracted netlist to ground and to each other, and its spread, or of the two chains of a pre-delay cell |
 | `tenphasor char -type L -w 1.0 [-wp 2.0] -l 0.15 [-cload 21f] [-corner ss] [-vdd 1.62] [-temp 125]` | gain, corner frequency and trip point of one inverter, checked against the hand calculation |
 | `tenphasor char -corrector [-corner tt]` | free-running frequency of one committed corrector |
 | `tenphasor char -sweep [-jobs N] [-record NAME]` | both inverter types of the record and the corrector at every locked corner |
@@ -683,6 +683,73 @@ its pads are 0.32 um high, centred 4.285 um above the VSS edge.
 | `VSS` | rail, 0 to 0.30 um high |
 | `VDD` | rail, the top 0.30 um |
 
+### Pre-delay chain
+
+The first corrector takes clkp on in0 and clkn on in2, and on in1 and in3
+the same clocks delayed by a short inverter chain, a coarse quarter period.
+Both chains form the cell `tp_pre_delay`. The record's `chain` lists the
+inverters of one chain from the slicer on, each as `{wn .. wp .. l ..}` in
+um, and the layout build draws the cell when that list is not empty.
+
+| port | net |
+| --- | --- |
+| `clkp`, `clkn` | the VCO clocks, into the first inverter of each chain and on to the right edge |
+| `in1`, `in3` | the outputs of the two chains |
+| `VDD`, `VSS` | supplies, labelled as on the corrector |
+
+The cell is drawn in the corrector's frame, with the same rails, taps,
+channel, grounded shields and tie column, so that it abuts the left edge of
+the first corrector with its rails and lanes continuous. The upper row holds
+the chain of in1 and the lower row its mirror image about the centre line,
+the chain of in3, so clkp and clkn, d1_i and d3_i, and in1 and in3 see the
+same wiring. The inverters stand left to right and each drain bar runs on
+to the next gate pad, so the inner nets stay in their row on metal 1. Only
+the first gate and the last drain drop to the channel:
+
+| lane (um) | net |
+| --- | --- |
+| 2.10 (in1 of the corrector) | `in1`, from the last drain to the right edge |
+| 0.70 (in0) | `clkp`, across the whole cell |
+| -0.70 (in2) | `clkn`, across the whole cell |
+| -2.10 (in3) | `in3`, from the last drain to the right edge |
+
+A device wider than the frame holds (0.50 um NMOS, 1.30 um PMOS) is drawn as
+equal fingers, as few as fit, and the NMOS and PMOS of one inverter may have
+different counts. LVS merges the fingers. The fit check, which `tenphasor
+layout` runs before Magic starts, refuses a finger off the 5 nm grid or
+narrower than the 0.42 um where the kit's models start, and stops with exit
+status 2. A width split into n fingers must therefore be a multiple of n
+times 5 nm, and NMOS widths from 0.505 to 0.835 um, 1.005 to 1.255 um,
+1.505 to 1.675 um and 2.005 to 2.095 um cannot be drawn. The fit check
+leaves the count of inverters to the record reader.
+
+With the chain 0.42/1.26 um then 0.84/1.68 um, both at L 0.18 um, the cell
+is 4.60 um wide and 13.10 um high, and signoff counts 65.28 um2 with the
+implant margins. `signoff extract` and `tenphasor symmetry` give:
+
+| nets | ground (fF) | total (fF) |
+| --- | --- | --- |
+| `clkp`, `clkn` | 1.4483 | 1.5686 |
+| `d1_1`, `d3_1` | 0.7687 | 0.9820 |
+| `in1`, `in3` | 0.6554 | 0.8198 |
+
+Both chain differences read 0.0000. These chains were drawn in a scratch
+session and passed signoff's DRC, LVS and extraction:
+
+| chain (Wn/Wp L, um) | width (um) | `chain_diff_ff` |
+| --- | --- | --- |
+| 0.42/1.26 L 0.18, 0.84/1.68 L 0.18 | 4.60 | 0.0000 |
+| four of 0.42/0.84 L 0.15 | 6.82 | 0.0000 |
+| 0.42/1.26 L 0.18, 2.0/4.0 L 0.18 | 5.52 | 0.0000 |
+| 0.42/1.32 L 0.18, 0.84/1.26 L 0.18 (unequal finger counts) | 5.06 | 0.0000 |
+| 0.43/1.30 L 0.185, 0.87/1.73 L 0.185 | 4.615 | 0.0000 |
+| the first chain three times over (six inverters) | 11.12 | 0.0000 |
+| eight inverters from 0.42/0.84 to 2.0/4.0, L 0.15 to 0.50 | 16.11 | 0.0000 |
+
+The first chain abutting the committed corrector, as one cell, passed DRC and
+LVS (104 devices), with clkp reaching in0 and in1 reaching in1 of the
+corrector through the lanes.
+
 ### Phase-net symmetry
 
 `tenphasor symmetry` reads a flat netlist extracted by Magic through signoff
@@ -741,6 +808,26 @@ and out3, so `cap_diff_ff` reads 1.4812. Its opposite pairs couple with
 5.21 fF (out0-out2) and 3.53 fF (out1-out3), and `couple_diff_ff` reads
 1.6822. Its nodes carry 20.98, 20.56, 21.00 and 20.51 fF, and
 `node_diff_ff` reads 0.4923.
+
+A subckt with a port clkp or clkn and no phase 0 net (`in0`, `out0`, `lo0`)
+is read as a pre-delay cell. Its chain nets are clkp, d1_1 and on to in1,
+and clkn, d3_1 and on to in3, and each is paired with its mirror image in
+the other chain. The inner nets are found by name in the capacitors, which
+`signoff extract` writes with the schematic's names. Every net outside the
+two chains counts as ground.
+
+| figure | meaning |
+| --- | --- |
+| `cap_NET_ff` | capacitance of a chain net to ground, the chain of in1 first |
+| `total_NET_ff` | `cap_NET_ff` plus every capacitor to another chain net |
+| `chain_diff_ff` | largest difference of `cap_NET_ff` within a pair (clkp and clkn, d1_i and d3_i, in1 and in3) |
+| `chain_total_diff_ff` | the same for `total_NET_ff` |
+
+A coupling across the chains, such as clkp to d3_1, moves two totals and no
+ground figure, and only its mirror image (clkn to d1_1) evens it out. A
+chain port missing from the ports, an inner net without its partner, chains
+that skip an inner pair, a chain net without a capacitor or a line the
+reader cannot read stops the command with one line and exit status 1.
 
 signoff runs the command on its own extraction of the corrector as the bench
 `symmetry` (`$SIGNOFF_NETLIST`, once, since the extraction does not change
