@@ -3,7 +3,7 @@
 # Run by tenphasor layout, which sets ::tplayout::params (record, out) first.
 
 set here [file dirname [file normalize [info script]]]
-foreach part {rules inverter corrector out_stage} {
+foreach part {rules inverter corrector pre_delay out_stage} {
     source [file join $here $part.tcl]
 }
 
@@ -33,9 +33,13 @@ proc ::tplayout::build {record out} {
         dict set sizes $cell [corrector $cell [dict get $entry sizing]]
     }
     dict set sizes tp_out_stage [dict filter [out_stage $record] key width height]
+    set chain [::tenphasor::record::chain $record]
+    if {[llength $chain] > 0} {
+        dict set sizes tp_pre_delay [pre_delay $chain]
+    }
 
     writeall force
-    foreach cell [concat [dict keys $cells] [dict keys $correctors] tp_out_stage] {
+    foreach cell [concat [dict keys $cells] [dict keys $sizes]] {
         load $cell
         select top cell
         gds write [file join .. gds $cell.gds]
