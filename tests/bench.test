@@ -787,4 +787,44 @@ test bench-10.4 {a missing or bad record for -design exits 2 with one line befor
     removeFile nine.tcl
 } -match glob -result {2 1 {tenphasor: record no_such.tcl: no such file} 2 1 {tenphasor: record *nine.tcl: stages holds 9 sizings, at most 8}}
 
+# The chain figures of a transistor chain against ngspice's own meas, taken
+# in a block after the bench's, at a point where rise and fall differ by
+# about ten degrees, so that a swapped edge or a factor of 2 shows.
+test bench-11.1 {chain delays of the four-stage schematic agree with meas on one edge} -setup {
+    set folder [tenphasor::spice::folder [file join [temporaryDirectory] chain_second]]
+    set cells [file join $folder cells]
+    set record [tenphasor::record::read_file [file join $root design quad_gen_four_stage.tcl]]
+    package require tenphasor::size
+    tenphasor::size::emit $record design/quad_gen_four_stage.tcl $cells
+    set corners [tenphasor::spice::corners [file join $root signoff quad_gen.limits.toml]]
+    set second {
+        .control
+        foreach direction rise fall
+          meas tran second_clock when v(clkp)=$&vth $direction=1 td=$&tw0
+          meas tran second_node when v(xdut.in1)=$&vth $direction=1 td=$&second_clock
+          let second_$direction = (second_node - second_clock)/period*360
+        end
+        print second_rise
+        print second_fall
+        .endc
+    }
+    tenphasor::spice::write_deck $folder "chain against meas" \
+        [tenphasor::spice::header [dict get $corners ff_1v98_m40c]] \
+        [lmap cell [tenphasor::record::netlist_cells $record] {file join $cells $cell.spice}] \
+        [file join $root benches phase.sp] {f 470e6 chain 1} [split [string trim $second] \n]
+} -body {
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b run.sp >run.log 2>&1}
+    cd $here
+    set figures [tenphasor::spice::figures [slurp [file join $folder run.log]]]
+    set rise [dict get $figures chain_rise_in1_deg]
+    set fall [dict get $figures chain_fall_in1_deg]
+    list [expr {abs($rise - [dict get $figures second_rise]) < 0.3}] \
+        [expr {abs($fall - [dict get $figures second_fall]) < 0.3}] \
+        [expr {abs($fall - $rise) > 1.0}]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1}
+
 cleanupTests
