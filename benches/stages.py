@@ -156,6 +156,12 @@ def stage_figures(stage, times, levels, window):
     errors = [float(wrapped(numpy.mean((centres[phase] - centres[0]) / period * 360 - 90 * phase)))
               for phase in (1, 2, 3)]
 
+    # Rising edges, which the output stages take, and the duty of the pairs
+    # 0/2 against 1/3, whose split turns into rising-edge error
+    edge_errors = [float(wrapped(numpy.mean((edges[phase][0][:pairs] - edges[0][0][:pairs]) / period * 360
+                                            - 90 * phase))) for phase in (1, 2, 3)]
+    duties = [float(numpy.mean(falls[:pairs] - rises[:pairs])) / period * 100 for rises, falls in edges]
+
     prefix = f"stage_{stage}_"
     return {
         prefix + "f_mhz": float(numpy.mean(frequencies)) / 1e6,
@@ -164,6 +170,8 @@ def stage_figures(stage, times, levels, window):
         prefix + "err_180_deg": errors[1],
         prefix + "err_270_deg": errors[2],
         prefix + "err_max_deg": max(abs(error) for error in errors),
+        prefix + "edge_err_max_deg": max(abs(error) for error in edge_errors),
+        prefix + "duty_split_pct": (duties[0] + duties[2] - duties[1] - duties[3]) / 2,
     }
 
 

@@ -276,13 +276,13 @@ test bench-3.14 {one chain figure missing or garbled fails} -body {
     set found
 } -result {{no figure chain_max_deg, see run.log} {figure chain_min_deg is not a number, see run.log}}
 
-test bench-3.15 {with two stages, their twelve figures come from the stage log} -body {
+test bench-3.15 {with two stages, their sixteen figures come from the stage log} -body {
     set figures [::tenphasor::bench::Read \
         [fixture_run staged bench_run.txt [fixture bench_stages.txt]] 0 \
         [::tenphasor::bench::Figures phase 0 2]]
     list [dict size $figures] [lindex [dict keys $figures] 15] [lindex [dict keys $figures] end] \
         [dict get $figures stage_1_err_90_deg] [dict get $figures stage_2_err_max_deg]
-} -result {27 stage_1_f_mhz stage_2_err_max_deg -15.071487 3.777669}
+} -result {31 stage_1_f_mhz stage_2_duty_split_pct -15.071487 3.777669}
 
 test bench-3.16 {a stage figure missing from the stage log fails} -body {
     set stages [regsub -line {^stage_2_err_max_deg.*$} [fixture bench_stages.txt] ""]
@@ -725,12 +725,12 @@ test bench-4.1 {tt, 860 MHz prints every figure once and exits 0} -body {
     list $status [llength $names] [llength [lsort -unique $names]] $err
 } -result {0 15 15 {}}
 
-test bench-4.2 {tt, 860 MHz with -stages prints the six figures of each of the six stages} -body {
+test bench-4.2 {tt, 860 MHz with -stages prints the eight figures of each of the six stages} -body {
     lassign [run $tool bench -corner tt -f 860e6 -stages] status out err
     set names [regexp -all -inline -line {^\w+(?= = [-+0-9.e]+$)} $out]
     set stages [lsearch -all -inline $names stage_*]
     list $status [llength $names] [llength [lsort -unique $stages]] [lindex $stages end] $err
-} -result {0 51 36 stage_6_err_max_deg {}}
+} -result {0 63 48 stage_6_duty_split_pct {}}
 
 # Designs other than the committed record
 test bench-10.1 {the committed record takes cells/, build/gds and signoff/quad_gen.toml} -body {

@@ -20,7 +20,8 @@ WINDOW = 8
 VDD = 1.8
 RAMP = 0.04
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-NAMES = ("f_mhz", "period_err_ppm", "err_90_deg", "err_180_deg", "err_270_deg", "err_max_deg")
+NAMES = ("f_mhz", "period_err_ppm", "err_90_deg", "err_180_deg", "err_270_deg", "err_max_deg",
+         "edge_err_max_deg", "duty_split_pct")
 
 
 def times():
@@ -134,13 +135,27 @@ class StageTests(unittest.TestCase):
         self.assertAlmostEqual(self.figures(1)["stage_1_err_90_deg"], 179.0, delta=0.01)
 
     # Pulse centres set the phase whatever the duty
+    # Pulses centred in quadrature: the pairs' duties split by 10 points, so
+    # outputs 1 and 3 rise 0.05 period (18 degrees) early or late
     def test_duty_45_then_55(self):
         self.write([stage(duties=(0.45, 0.55, 0.45, 0.55))])
-        self.assertAlmostEqual(self.figures(1)["stage_1_err_max_deg"], 0.0, delta=0.01)
+        found = self.figures(1)
+        self.assertAlmostEqual(found["stage_1_err_max_deg"], 0.0, delta=0.01)
+        self.assertAlmostEqual(found["stage_1_duty_split_pct"], -10.0, delta=0.01)
+        self.assertAlmostEqual(found["stage_1_edge_err_max_deg"], 18.0, delta=0.01)
 
     def test_duty_55_then_45(self):
         self.write([stage(duties=(0.55, 0.45, 0.55, 0.45))])
-        self.assertAlmostEqual(self.figures(1)["stage_1_err_max_deg"], 0.0, delta=0.01)
+        found = self.figures(1)
+        self.assertAlmostEqual(found["stage_1_err_max_deg"], 0.0, delta=0.01)
+        self.assertAlmostEqual(found["stage_1_duty_split_pct"], 10.0, delta=0.01)
+        self.assertAlmostEqual(found["stage_1_edge_err_max_deg"], 18.0, delta=0.01)
+
+    def test_equal_duty_reads_no_split(self):
+        self.write([stage(duties=(0.4, 0.4, 0.4, 0.4))])
+        found = self.figures(1)
+        self.assertAlmostEqual(found["stage_1_duty_split_pct"], 0.0, delta=0.01)
+        self.assertAlmostEqual(found["stage_1_edge_err_max_deg"], 0.0, delta=0.01)
 
     # The largest error, 0.51 against 0.49, on either output and with either sign
     def test_largest_on_90_then_270(self):

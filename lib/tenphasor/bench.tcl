@@ -58,6 +58,8 @@ namespace eval ::tenphasor::bench {
         err_180_deg     signed
         err_270_deg     signed
         err_max_deg     max
+        edge_err_max_deg max
+        duty_split_pct  signed
     }
 
     variable spec {

@@ -377,6 +377,8 @@ sine fit, `benches/stages.py` prints for each stage K:
 | `stage_K_period_err_ppm` | largest deviation of an output's period from the input period, from its edge spacing and from its count of rising edges, as for `period_err_ppm` |
 | `stage_K_err_90_deg`, `stage_K_err_180_deg`, `stage_K_err_270_deg` | mean signed pulse-centre error of output k against output 0, as for the LO outputs |
 | `stage_K_err_max_deg` | largest magnitude of the three |
+| `stage_K_edge_err_max_deg` | largest magnitude of the same errors taken from rising edges, which the output stages follow |
+| `stage_K_duty_split_pct` | mean duty of outputs 0 and 2 less that of outputs 1 and 3, the pair split that turns into rising-edge error |
 
 The script exits 1 with one line on a missing or garbled file, a column that
 is missing or beyond the stage count, or an output with fewer than two rising
