@@ -153,6 +153,17 @@ Fourth review
      - Severity
      - Fix
      - Covered by
+   * - C1
+     - The four-inverter chain of the four-stage candidate sat at 190 to 210 degrees at ss, 1.62 V, 860 MHz. Beyond about 150 degrees the first corrector's input is mostly the reverse sequence, which the ring cannot follow, so the chain must stay between 45 and 150 degrees over the grid and under 180 degrees at 1.1 x 860 MHz.
+     - high
+     - The chain has two inverters, and the record reader refuses an odd count. The phase bench prints ``chain_min_deg`` and ``chain_max_deg``, the least and largest of the rising and falling delays of ``in1`` after ``clkp`` and of ``in3`` after ``clkn``, at every point of a design with a chain, so the window is measured wherever the grid runs.
+     - The ``chain-*`` tests in ``tests/phase.test`` cover hand delays, both orders, a delay near 150 degrees and a swapped edge, and ``bench-11.1`` holds the figures of the transistor chain to ngspice's own ``meas`` on one rising and one falling edge, within 0.3 degrees, where they differ by about 18 degrees. On the drawn cells the four-stage design's chain spans 28.5 to 115.8 degrees over the grid (122.5 at 946 MHz), and the slower chain of its second change 39.0 to 145.2 (156.0 at 946 MHz). The upper bounds hold and the lower one does not, at fast silicon, 1.98 V and 470 MHz (README, "Four-stage design on its drawn cells").
+   * - C2
+     - The chain's first inverter slices the 0.6 V sine, so its trip-point offset is phase, about 2.6 degrees an edge at 0.42/0.15 um, and the cascade divides it only in part. Slicers sized for matching (1.0/2.0 um at L 0.3, 1.5/3.0 um at L 0.5) did not lower the 10-sample sigma and lost lock at ss and sf, 1.62 V, -40 C, 860 MHz.
+     - medium
+     - The slicer stays small (0.42 um NMOS in the design and in each change), and sigma is judged on the 30 samples of the specification.
+     - Thirty samples at tt and 860 MHz on the drawn cells, chain included: sigmas of 0.994, 0.162 and 0.986 degrees for the four-stage design (``runs/four_stage_mc_extracted.csv``) and 0.967, 0.157 and 0.957 for its second change (``runs/four_stage_change2_mc.csv``), every sample locked.
+
    * - C3
      - In a cascade ``out k`` of one corrector and ``in k`` of the next are one net. The first track layout read 0.30 fF on ``cap_diff_ff`` and 0.32 fF on ``couple_diff_ff``, both under 0.45, while its nodes carried 19.42, 19.93, 19.51 and 19.93 fF, a spread of 0.51 fF, because phases 1 and 3 were heavier on both sides. The spread of a node can reach the sum of the two.
      - high
@@ -162,7 +173,7 @@ Fourth review
      - The track layout put 14 to 21 fF of wiring on each node between two cells, against 15 fF lumped, and its fallback unit order for counts other than 4, 1 and 3 gave coupling spreads of 0.72 to 1.35 fF. Drawn and extracted, every candidate found with lumped wiring lost lock at ss and sf, 1.62 V, 860 MHz. The four-stage candidate locked at all 69 points only with every extracted capacitance scaled to 0.8, or to 0.9 with the two-inverter chain.
      - high
      - The corrector is redrawn for less wiring by a rule that holds for any unit counts. Each inverter is one multi-finger device pair with shared diffusion in place of separate unit cells, so a node has four drain stubs and four gate stubs instead of 24 stubs. The phase lanes run on metal 2 in a channel between the rows, at 0.70 um pitch with a grounded shield between phases, and the stubs drop to them on metal 1 without passing over the other row.
-     - ``tclsh layout/corrector_nodes.tcl`` draws, checks (drc through signoff), extracts and measures the five sizings of the sizing study (``runs/corrector_nodes.csv``): each node carries 0.58 to 0.65 of the largest ground capacitance and 0.55 to 0.63 of the largest total of the track layout at the same sizing, and all three symmetry figures stay at 0.2203 fF or less. ``-counts`` does the same for set A at 2 to 4 units, set B at 1 to 2 and set C at 2 to 4 (``runs/corrector_counts.csv``). With the committed record the extracted correctors lock at 52 of the 69 grid points, against 31 before (``runs/phase_grid_extracted.csv``). The candidates' lock on these cells belongs to the per-stage cells and the sizing study (not built yet).
+     - ``tclsh layout/corrector_nodes.tcl`` draws, checks (drc through signoff), extracts and measures the five sizings of the sizing study (``runs/corrector_nodes.csv``): each node carries 0.58 to 0.65 of the largest ground capacitance and 0.55 to 0.63 of the largest total of the track layout at the same sizing, and all three symmetry figures stay at 0.2203 fF or less. ``-counts`` does the same for set A at 2 to 4 units, set B at 1 to 2 and set C at 2 to 4 (``runs/corrector_counts.csv``). With the committed record the extracted correctors lock at 52 of the 69 grid points, against 31 before (``runs/phase_grid_extracted.csv``). On these cells, with per-stage corrector cells and the chain drawn too, the four-stage design locks at 68 of the 69 points and at every point at 1.62 V and 860 MHz (``runs/four_stage_grid_extracted.csv``), and its second change at all 69 (``runs/four_stage_change2_grid.csv``).
 
 Review of the lighter corrector layout
 --------------------------------------

@@ -787,6 +787,26 @@ test bench-10.4 {a missing or bad record for -design exits 2 with one line befor
     removeFile nine.tcl
 } -match glob -result {2 1 {tenphasor: record no_such.tcl: no such file} 2 1 {tenphasor: record *nine.tcl: stages holds 9 sizings, at most 8}}
 
+test bench-10.5 {a record without a configuration gets one for its extraction, with its own cells} -setup {
+    set base [makeDirectory extract_config]
+    set saved $::tenphasor::bench::design
+    set here [pwd]
+    cd $root
+} -body {
+    set ::tenphasor::bench::design [::tenphasor::bench::Design design/quad_gen_four_stage_change1.tcl]
+    set path [::tenphasor::bench::ExtractConfig $base]
+    set text [slurp $path]
+    list [regexp {cells = \["tp_inv_l_1", "tp_inv_s_1", "tp_inv_c_1", "tp_inv_l_2", } $text] \
+        [regexp -line {^layout = "build/quad_gen_four_stage_change1/gds/\{cell\}.gds"$} $text] \
+        [regexp -line {^schematic = "build/quad_gen_four_stage_change1/cells/\{cell\}.spice"$} $text] \
+        [regexp -line {^include = "signoff/quad_gen.limits.toml"$} $text] \
+        [catch {exec signoff validate $path}]
+} -cleanup {
+    cd $here
+    set ::tenphasor::bench::design $saved
+    removeDirectory extract_config
+} -result {1 1 1 1 0}
+
 # The chain figures of a transistor chain against ngspice's own meas, taken
 # in a block after the bench's, at a point where rise and fall differ by
 # about ten degrees, so that a swapped edge or a factor of 2 shows.

@@ -319,6 +319,26 @@ proc ::tenphasor::bench::Fresh {} {
     }
 }
 
+# A record of a study has no signoff configuration of its own, so its
+# extraction gets one in the command's folder, with the record's cells.
+proc ::tenphasor::bench::ExtractConfig {base} {
+    variable design
+    variable limits
+    set name [dict get $design name]
+    set cells [lmap cell [dict get $design cells] {string cat \" $cell \"}]
+    set lines [list "# Extraction of [dict get $design path], written by tenphasor bench" \
+        "include = \"$limits\"" "name = \"quad_gen-$name\"" "" "\[library\]" \
+        "cells = \[[join $cells {, }]\]" \
+        "layout = \"[dict get $design gds]/{cell}.gds\"" \
+        "schematic = \"[dict get $design netlists]/{cell}.spice\"" "" \
+        "\[\[cell\]\]" "name = \"tp_quad_gen\"" "layout = \"\""]
+    set path [file join $base extract.toml]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
 # Extracts the correctors and the chain from their GDS into the command's
 # folder, and returns the folder of their netlists
 proc ::tenphasor::bench::Extract {base} {
@@ -342,7 +362,7 @@ proc ::tenphasor::bench::Extract {base} {
         }
     }
     if {![file isfile $config]} {
-        return -code error "bench: no signoff configuration $config for the extraction"
+        set config [ExtractConfig $base]
     }
     if {[auto_execok signoff] eq ""} {
         return -code error "bench: signoff is not on PATH"

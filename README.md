@@ -485,27 +485,34 @@ the stages locks with 1.89 degrees of error
 
 ### Extracted correctors
 
-The generator is not drawn yet, but its correctors are. `-extracted` runs
-the phase bench with every corrector of the bench's cell list
-(`tp_quad_corrector` and any later `tp_quad_corrector*`) taken from its
-layout, and with the inverters, the output stages and `tp_quad_gen` from
-their schematics. The command extracts once before any run starts, with
-`signoff extract signoff/quad_gen.toml tp_quad_corrector`, into its own
-folder (`build/runs/phase/PID/extracted/`, with the logs in `extract/` and
-`extract.log` beside it), and every run's deck includes that netlist in
-place of `cells/tp_quad_corrector.spice`. The extracted cell is flat and keeps
-Magic's wiring capacitances as they are. Nothing is lumped by hand.
+The generator is not drawn yet, but its correctors and its chain are.
+`-extracted` runs the phase bench with every corrector of the record and
+`tp_pre_delay`, when the record has a chain, taken from their layouts, and
+with the unit inverters, the output stages and `tp_quad_gen` from their
+schematics. The command extracts once before any run starts, with `signoff
+extract CONFIG CELL...`, into its own folder (`build/runs/phase/PID/extracted/`,
+with the logs in `extract/` and `extract.log` beside it), and every run's
+deck includes those netlists in place of the schematics. The extracted
+cells are flat and keep Magic's wiring capacitances as they are. Nothing is
+lumped by hand.
 
-The command stops with one line and exit status 1, before any run, if
-`build/gds/tp_quad_corrector.gds` is missing or older than
-`design/quad_gen.tcl`, `lib/tenphasor/layout.tcl`, `lib/tenphasor/record.tcl`
-or any `layout/*.tcl` (run `make layout` first), if
-`signoff` is not on `PATH`, or if `signoff extract` fails or writes no
-netlist, in which case its last line is passed on. It never falls back to
-the schematic. `-extracted` works with `-sweep`, `-mc`, `-param` and
-`-record`, whose CSV heading carries the command line and so shows the flag.
-The output-stage bench holds no corrector, so `-bench out_stage -extracted`
-is refused as a usage error.
+`-design FILE` runs another record than `design/quad_gen.tcl`. A record
+`design/NAME.tcl` takes its netlists from `build/NAME/cells`, its layouts from
+`build/NAME/gds` (`make design NAME=NAME` writes both) and its configuration
+from `signoff/NAME.toml`. A record without a configuration of its own, such
+as a change tried in a study, gets one written into the command's folder,
+with the record's cells and the included limits, for its extraction only.
+
+The command stops with one line and exit status 1, before any run, if a
+layout is missing or older than the record, `lib/tenphasor/layout.tcl`,
+`lib/tenphasor/record.tcl` or any `layout/*.tcl` (run `make layout`, or `make
+design NAME=NAME`), if another record's netlists are missing or older than
+the record or the emitter, if `signoff` is not on `PATH`, or if `signoff
+extract` fails or writes no netlist, in which case its last line is passed
+on. It never falls back to the schematic. `-extracted` works with `-sweep`,
+`-mc`, `-param`, `-stages` and `-record`, whose CSV heading carries the
+command line and so shows the flags. The output-stage bench holds no
+corrector, so `-bench out_stage -extracted` is refused as a usage error.
 
 The schematic grid and the grid with extracted correctors were both run at
 470, 665 and 860 MHz over the 23 locked corners
@@ -539,10 +546,97 @@ At the two points of the third review:
 | `power_mw` | 8.670 | 8.608 | 5.148 | 4.788 |
 | `spread_deg` | 0.0031 | 97.74 | 120.4 | 0.286 |
 
-The grids do not show which corrector of the cascade loses the lock first.
-At ff 1.98 V -40 C and 470 MHz, where the schematic's pair duties split and
+These grids were run before `-stages` existed, so they do not show which
+corrector of the cascade loses the lock first. At ff 1.98 V -40 C and 470 MHz, where the schematic's pair duties split and
 its rising edges read 22.57 degrees, the extracted correctors lock with
 1.90 degrees and duties of 50.32 to 50.35 percent.
+
+### Four-stage design on its drawn cells
+
+`design/quad_gen_four_stage.tcl` holds the design that the explorations
+found: four correctors of their own sizing and a two-inverter chain on `in1`
+and `in3`. It is drawn and checked beside the committed record, which it
+will replace once the generator is drawn (`make design
+NAME=quad_gen_four_stage`, then `signoff run signoff/quad_gen_four_stage.toml
+--only drc,lvs,pex,spec`, whose whole-block rows fail there for want of a
+phase bench).
+
+| stage | cell | set A (units, Wn/Wp, L) | set B | set C | area (um2) | node to ground (fF) | `node_diff_ff` |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | `tp_quad_corrector_1` | 3, 0.42/0.84, 0.20 | 1, 0.42/0.84, 0.60 | 3, 0.48/0.96, 0.30 | 415.51 | 10.49 to 10.51 | 0.0167 |
+| 2 | `tp_quad_corrector_2` | 3, 0.42/0.84, 0.20 | 1, 0.42/0.84, 0.60 | 2, 0.48/0.96, 0.35 | 394.78 | 9.89 to 9.91 | 0.0187 |
+| 3 | `tp_quad_corrector_3` | 3, 0.42/1.26, 0.20 | 1, 0.42/0.84, 0.40 | 2, 0.48/0.96, 0.30 | 381.32 | 9.89 to 9.92 | 0.0237 |
+| 4 | `tp_quad_corrector_4` | 4, 0.42/1.26, 0.33 | 1, 0.42/0.84, 0.50 | 3, 0.48/0.96, 0.35 | 452.79 | 11.93 to 11.96 | 0.0311 |
+
+The chain is 0.42/1.26 um then 0.84/1.68 um, both at L 0.19 um, in
+`tp_pre_delay` (65.68 um2, 4.63 by 13.10 um). Every cell passes signoff's
+DRC, LVS and extraction. The correctors' `cap_diff_ff` read 0.0328 to
+0.0446 fF and their `couple_diff_ff` 0.1961 to 0.2203 fF, and the two chains
+extract alike (`chain_diff_ff` and `chain_total_diff_ff` 0.0000). The node
+figures are those of each cell abutting its own copy.
+
+On these cells, with the chain extracted too (`tenphasor bench -design
+design/quad_gen_four_stage.tcl -extracted -sweep -f 470e6,665e6,860e6 -stages
+-jobs 7 -record four_stage_grid_extracted`, 3 min on 7 cores), the design
+locks at 68 of the 69 points, every point at 1.62 V and 860 MHz among them.
+
+| figure | four-stage design | grid row |
+| --- | --- | --- |
+| locked points | 68 of 69, not ff 1.98 V 125 C at 470 MHz | all |
+| worst `err_max_deg` over the locked points | 4.62 at sf 1.98 V -40 C, 470 MHz (next 1.93, 1.76 and 1.73, all at 470 MHz) | at most 3 |
+| duty (percent) | 49.75 to 51.78 | 47 to 53 |
+| lowest swing (percent) | 95.47 | at least 90 |
+| power at tt, 1.8 V, 27 C, 860 MHz (mW) | 6.23 | at most 8 |
+| chain phase (degrees) | 28.5 (ff 1.98 V -40 C, 470 MHz) to 115.8 (ss 1.62 V -40 C, 860 MHz) | 45 to 150 (fourth review, C1) |
+
+Thirty mismatch samples at tt and 860 MHz (`-corner tt -f 860e6 -mc 30
+-record four_stage_mc_extracted`) all lock, with sigmas of 0.994, 0.162 and
+0.986 degrees for lo90, lo180 and lo270. At 946 MHz at ss and sf, 1.62 V the
+chain reads at most 122.5 degrees and every point locks
+(`runs/four_stage_946_extracted.csv`), and at 423 MHz at ff and fs, 1.98 V,
+-40 C it reads down to 25.9 degrees (`runs/four_stage_423_extracted.csv`).
+
+The stage figures name the stage that fails first. At ff 1.98 V 125 C and
+470 MHz stages 1 and 2 lock and stage 3 runs at 666 MHz. At sf 1.98 V
+-40 C and 470 MHz every stage locks and the pulse centres are within 1
+degree after stage 4, but stage 1 leaves a pair-duty split of -6.2 points,
+which stages 2 to 4 pass on at about -0.7 each (6.6, -4.2 and 3.1 points),
+so the last rising edges, which the output stages take, are 4.7 degrees off.
+Stage 2, whose set A has Wp = 2 Wn, passes the split on at -1.07.
+
+Three changes were tried, each with the grid, the Monte Carlo and the stage
+figures (`runs/four_stage_changeK_grid.csv` and `runs/four_stage_changeK_mc.csv`,
+from `design/quad_gen_four_stage_changeK.tcl`):
+
+| change | locked | worst `err_max_deg` | sigmas (degrees) | tt power (mW) | chain phase (degrees) |
+| --- | --- | --- | --- | --- | --- |
+| none | 68 of 69 | 4.62 | 0.994, 0.162, 0.986 | 6.23 | 28.5 to 115.8 |
+| 1: stage 2 set A at 0.42/1.26 um and L 0.25 um | 69 | 2.46 at sf 1.98 V -40 C, 470 MHz | 0.955, 0.159, 0.946 | 6.29 | 28.5 to 115.8 |
+| 2: change 1, chain 0.42/2.10 um then 1.00/1.26 um at L 0.28 um | 69 | 2.12 at fs 1.98 V -40 C, 470 MHz | 0.967, 0.157, 0.957 | 6.28 | 39.0 to 145.2 |
+| 3: change 2 with a second copy of stage 3 before stage 4 | 68 of 69, not ff 1.98 V 125 C at 470 MHz | 0.98 | 0.866, 0.138, 0.854 | 7.72 | 39.0 to 145.2 |
+
+Set A at Wp = 3 Wn in stage 2 cuts the split there (at sf 1.98 V -40 C
+and 470 MHz it leaves 3.7 points after stage 2 and 1.7 after stage 4). At
+L 0.20 um the same change made stage 2's ring so fast that it lost lock at
+ff and fs, 1.98 V, 470 MHz, hence L 0.25 um. The slower chain of change 2
+raises the chain phase on fast silicon at 470 MHz, and at 946 MHz it reads
+at most 156.0 degrees (`runs/four_stage_change2_946.csv`, every point
+locked), at 423 MHz at least 38.9 (`runs/four_stage_change2_423.csv`). Its
+DRC, LVS, extraction and symmetry rows pass as those of the design do. The
+fifth stage divides the remaining centre error, but its third stage, now
+driving the lighter injection of another third stage, runs at 742 MHz at ff
+1.98 V 125 C and 470 MHz, and it costs 1.4 mW.
+
+We would commit change 2. It locks everywhere and meets the 3 degree row
+with 0.88 degrees to spare, but not the 1.5 degree aim at two points, both
+on fast silicon at 1.98 V and 470 MHz (2.12 at fs -40 C and 1.94 at ff 125 C),
+where stage 1 leaves 27 degrees of centre error and the later stages divide
+it by about 0.45 each. The chain window is not met either. Over the grid
+the chain's delay in degrees spans a ratio of about 3.7, against 3.33 for
+the window, because its rise and fall delays part by up to 35 degrees with
+the process and temperature (fall late on sf and cold silicon, rise late on
+fs and hot silicon), so the slowest chain that stays under 150 degrees at
+ss 1.62 V 860 MHz reads 39.0 at fs 1.98 V 125 C, 470 MHz.
 
 ## Output stage
 
@@ -663,7 +757,10 @@ of the schematic.
 
 ### Corrector
 
-The corrector `tp_quad_corrector` does not place unit cells. Each of its 16
+The same generator draws every corrector cell of the record, one for each
+distinct stage sizing (`tp_quad_corrector`, or `tp_quad_corrector_1` and on),
+in one frame, so that cells of different sizings abut with their rails and
+lanes continuous. The corrector does not place unit cells. Each of its 16
 inverters is drawn as one device pair with as many fingers as the record
 has units, so the four set-A units of an edge share their diffusion and
 their wiring. LVS merges the fingers and the schematic's repeated units
