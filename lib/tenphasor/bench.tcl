@@ -298,6 +298,22 @@ proc ::tenphasor::bench::Netlists {{extracted ""}} {
     }
 }
 
+# Every built file present and newer than each of its sources
+proc ::tenphasor::bench::Built {kind paths sources} {
+    variable design
+    set remake [dict get $design remake]
+    foreach path $paths {
+        if {![file isfile $path]} {
+            return -code error "bench: no $kind $path, run $remake"
+        }
+        foreach source $sources {
+            if {[file mtime $path] < [file mtime $source]} {
+                return -code error "bench: $path is older than $source, run $remake"
+            }
+        }
+    }
+}
+
 # Netlists written from a record other than the committed one must be newer
 # than the record and the emitter.
 proc ::tenphasor::bench::Fresh {} {
@@ -305,18 +321,9 @@ proc ::tenphasor::bench::Fresh {} {
     if {[dict get $design name] eq "quad_gen"} {
         return
     }
-    set sources [list [dict get $design path] lib/tenphasor/size.tcl lib/tenphasor/record.tcl]
-    foreach cell [dict get $design cells] {
-        set path [file join [dict get $design netlists] $cell.spice]
-        if {![file isfile $path]} {
-            return -code error "bench: no netlist $path, run [dict get $design remake]"
-        }
-        foreach source $sources {
-            if {[file mtime $path] < [file mtime $source]} {
-                return -code error "bench: $path is older than $source, run [dict get $design remake]"
-            }
-        }
-    }
+    Built netlist [lmap cell [dict get $design cells] {
+        file join [dict get $design netlists] $cell.spice
+    }] [list [dict get $design path] lib/tenphasor/size.tcl lib/tenphasor/record.tcl]
 }
 
 # A record of a study has no signoff configuration of its own, so its
@@ -345,22 +352,9 @@ proc ::tenphasor::bench::Extract {base} {
     variable design
     set correctors [dict get $design drawn]
     set config [dict get $design config]
-    set remake [dict get $design remake]
-
-    # Layout present and newer than its sources
-    set sources [list [dict get $design path] lib/tenphasor/layout.tcl lib/tenphasor/record.tcl \
-        {*}[lsort [glob -nocomplain layout/*.tcl]]]
-    foreach cell $correctors {
-        set gds [file join [dict get $design gds] $cell.gds]
-        if {![file isfile $gds]} {
-            return -code error "bench: no layout $gds, run $remake"
-        }
-        foreach source $sources {
-            if {[file mtime $gds] < [file mtime $source]} {
-                return -code error "bench: $gds is older than $source, run $remake"
-            }
-        }
-    }
+    Built layout [lmap cell $correctors {file join [dict get $design gds] $cell.gds}] \
+        [list [dict get $design path] lib/tenphasor/layout.tcl lib/tenphasor/record.tcl \
+            {*}[lsort [glob -nocomplain layout/*.tcl]]]
     if {![file isfile $config]} {
         set config [ExtractConfig $base]
     }

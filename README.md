@@ -631,12 +631,14 @@ We would commit change 2. It locks everywhere and meets the 3 degree row
 with 0.88 degrees to spare, but not the 1.5 degree aim at two points, both
 on fast silicon at 1.98 V and 470 MHz (2.12 at fs -40 C and 1.94 at ff 125 C),
 where stage 1 leaves 27 degrees of centre error and the later stages divide
-it by about 0.45 each. The chain window is not met either. Over the grid
-the chain's delay in degrees spans a ratio of about 3.7, against 3.33 for
-the window, because its rise and fall delays part by up to 35 degrees with
-the process and temperature (fall late on sf and cold silicon, rise late on
-fs and hot silicon), so the slowest chain that stays under 150 degrees at
-ss 1.62 V 860 MHz reads 39.0 at fs 1.98 V 125 C, 470 MHz.
+it by about 0.45 each. The chain window is not met either. The chain's rise
+and fall delays part with the process and the temperature, the fall later
+on sf and cold silicon and the rise later on fs and hot silicon (from 20
+degrees one way to 35 the other in the design, from 21 to 54 in change 2),
+and its delay in degrees grows with the frequency, so over the grid it
+spans a ratio of about 3.7 against 3.33 for the window. The slowest chain
+tried that stays under 150 degrees (change 2, 145.2 at ss 1.62 V 125 C and
+860 MHz) reads 39.0 at fs 1.98 V 125 C and 470 MHz.
 
 ## Output stage
 
