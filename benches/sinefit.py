@@ -3,24 +3,18 @@
 
 import math
 import os
-import re
-import sys
 
 import numpy
 
+from wavefiles import Refused, print_figures, read_columns, read_lines, read_settings, run, run_folder
+
 WINDOW_KEYS = ("freq", "tw0", "tw1", "vsupply", "err_90_deg", "err_180_deg", "err_270_deg")
 OUTPUTS = ("v(lo0)", "v(lo90)", "v(lo180)", "v(lo270)")
-NUMBER = re.compile(r"[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?")
-SETTING = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 
 # An output must swing this share of the supply over the window, and its
 # fundamental must reach the smaller share, before we trust its phase.
 MIN_SWING = 0.10
 MIN_FUNDAMENTAL = 0.01
-
-
-class Refused(Exception):
-    pass
 
 
 # An output that switches but not at the input frequency (a ring at half
@@ -31,36 +25,8 @@ class Unfit(Exception):
     pass
 
 
-def read_text(path):
-    try:
-        with open(path, "r", encoding="ascii") as channel:
-            return channel.read()
-    except FileNotFoundError:
-        raise Refused(f"{path}: no such file")
-    except UnicodeDecodeError:
-        raise Refused(f"{path}: not a text file")
-    except OSError as error:
-        raise Refused(f"{path}: {error.strerror.lower()}")
-
-
 def read_window(path):
-    values = {}
-    for number, line in enumerate(read_text(path).splitlines(), 1):
-        if not line.strip():
-            continue
-        match = SETTING.fullmatch(line)
-        if not match:
-            raise Refused(f"{path} line {number}: expected \"name = number\", got \"{line.strip()}\"")
-        name, value = match.groups()
-        if not NUMBER.fullmatch(value):
-            raise Refused(f"{path} line {number}: {name} \"{value}\" is not a number")
-        if name in values:
-            raise Refused(f"{path} line {number}: {name} is given twice")
-        values[name] = float(value)
-
-    for name in WINDOW_KEYS:
-        if name not in values:
-            raise Refused(f"{path}: no {name}")
+    values = read_settings(path, WINDOW_KEYS)
     if values["freq"] <= 0:
         raise Refused(f"{path}: freq {values['freq']:g} is not positive")
     if values["vsupply"] <= 0:
@@ -72,37 +38,9 @@ def read_window(path):
 
 
 def read_waves(path):
-    lines = [(number, line.split())
-             for number, line in enumerate(read_text(path).splitlines(), 1) if line.strip()]
-    if not lines:
-        raise Refused(f"{path}: file is empty")
-
-    # header, columns by name
-    header_number, header = lines[0]
-    names = [name.lower() for name in header]
-    columns = []
-    for name in ("time",) + OUTPUTS:
-        count = names.count(name)
-        if count == 0:
-            raise Refused(f"{path} line {header_number}: no {name} column")
-        if count > 1:
-            raise Refused(f"{path} line {header_number}: {count} columns named {name}")
-        columns.append(names.index(name))
-
-    rows = []
-    numbers = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise Refused(f"{path} line {number}: {len(fields)} fields where the header has {len(header)}")
-        for index, field in enumerate(fields):
-            if not NUMBER.fullmatch(field) or not math.isfinite(float(field)):
-                raise Refused(f"{path} line {number}: {header[index]} \"{field}\" is not a number")
-        rows.append([float(fields[index]) for index in columns])
-        numbers.append(number)
-    if len(rows) < 3:
-        raise Refused(f"{path}: {len(rows)} rows of data, too few for a fit")
-
-    table = numpy.array(rows)
+    table, numbers = read_columns(path, read_lines(path), ("time",) + OUTPUTS)
+    if len(table) < 3:
+        raise Refused(f"{path}: {len(table)} rows of data, too few for a fit")
     return table[:, 0], table[:, 1:], numbers
 
 
@@ -174,10 +112,10 @@ def fit(folder):
     gap = numpy.max(numpy.abs(wrapped(crossings - errors)))
 
     figures = {
-        "fit_err_90_deg": errors[0],
-        "fit_err_180_deg": errors[1],
-        "fit_err_270_deg": errors[2],
-        "fit_gap_deg": gap,
+        "fit_err_90_deg": float(errors[0]),
+        "fit_err_180_deg": float(errors[1]),
+        "fit_err_270_deg": float(errors[2]),
+        "fit_gap_deg": float(gap),
     }
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -186,29 +124,14 @@ def fit(folder):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        raise Refused("usage: sinefit.py [FOLDER]")
-    if arguments:
-        folder = arguments[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = os.environ["SIGNOFF_DIR"]
-    else:
-        raise Refused("no run folder given and SIGNOFF_DIR is not set")
-
+    folder = run_folder(arguments, "sinefit.py")
     try:
         figures = fit(folder)
     except Unfit as reason:
         print(f"sinefit: no fit figures, {reason}")
         return
-
-    # Rounding first keeps a tiny negative value from printing as -0.000000.
-    for name, value in figures.items():
-        print(f"{name} = {round(float(value), 6) + 0.0:.6f}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except Refused as refusal:
-        print(f"Error: sinefit: {refusal}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "sinefit")

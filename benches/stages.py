@@ -4,51 +4,18 @@
 import math
 import os
 import re
-import sys
 
 import numpy
 
+from wavefiles import Refused, print_figures, read_columns, read_lines, read_settings, run, run_folder
+
 WINDOW_KEYS = ("freq", "tw0", "tw1", "vsupply", "stages")
 TIME = "window_time"
-NUMBER = re.compile(r"[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?")
-SETTING = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 NODE = re.compile(r"s([0-9]+)_([0-9]+)")
 
 
-class Refused(Exception):
-    pass
-
-
-def read_text(path):
-    try:
-        with open(path, "r", encoding="ascii") as channel:
-            return channel.read()
-    except FileNotFoundError:
-        raise Refused(f"{path}: no such file")
-    except UnicodeDecodeError:
-        raise Refused(f"{path}: not a text file")
-    except OSError as error:
-        raise Refused(f"{path}: {error.strerror.lower()}")
-
-
 def read_window(path):
-    values = {}
-    for number, line in enumerate(read_text(path).splitlines(), 1):
-        if not line.strip():
-            continue
-        match = SETTING.fullmatch(line)
-        if not match:
-            raise Refused(f"{path} line {number}: expected \"name = number\", got \"{line.strip()}\"")
-        name, value = match.groups()
-        if not NUMBER.fullmatch(value):
-            raise Refused(f"{path} line {number}: {name} \"{value}\" is not a number")
-        if name in values:
-            raise Refused(f"{path} line {number}: {name} is given twice")
-        values[name] = float(value)
-
-    for name in WINDOW_KEYS:
-        if name not in values:
-            raise Refused(f"{path}: no {name}")
+    values = read_settings(path, WINDOW_KEYS)
     for name in ("freq", "vsupply"):
         if values[name] <= 0:
             raise Refused(f"{path}: {name} {values[name]:g} is not positive")
@@ -63,11 +30,7 @@ def read_window(path):
 
 # Columns by name: the time and every stage output up to the count
 def read_waves(path, stages):
-    lines = [(number, line.split())
-             for number, line in enumerate(read_text(path).splitlines(), 1) if line.strip()]
-    if not lines:
-        raise Refused(f"{path}: file is empty")
-
+    lines = read_lines(path)
     header_number, header = lines[0]
     names = [name.lower() for name in header]
     for name in names:
@@ -80,29 +43,10 @@ def read_waves(path, stages):
         if not 1 <= stage <= stages or phase > 3:
             raise Refused(f"{path} line {header_number}: column {name} is not an output of stages 1 to {stages}")
     wanted = [TIME] + [f"s{stage}_{phase}" for stage in range(1, stages + 1) for phase in range(4)]
-    columns = []
-    for name in wanted:
-        count = names.count(name)
-        if count == 0:
-            raise Refused(f"{path} line {header_number}: no {name} column")
-        if count > 1:
-            raise Refused(f"{path} line {header_number}: {count} columns named {name}")
-        columns.append(names.index(name))
+    table, numbers = read_columns(path, lines, wanted)
+    if len(table) < 2:
+        raise Refused(f"{path}: {len(table)} rows of data")
 
-    rows = []
-    numbers = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise Refused(f"{path} line {number}: {len(fields)} fields where the header has {len(header)}")
-        for index, field in enumerate(fields):
-            if not NUMBER.fullmatch(field) or not math.isfinite(float(field)):
-                raise Refused(f"{path} line {number}: {header[index]} \"{field}\" is not a number")
-        rows.append([float(fields[index]) for index in columns])
-        numbers.append(number)
-    if len(rows) < 2:
-        raise Refused(f"{path}: {len(rows)} rows of data")
-
-    table = numpy.array(rows)
     times = table[:, 0]
     steps = numpy.diff(times)
     if numpy.any(steps <= 0):
@@ -192,23 +136,8 @@ def measure(folder):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        raise Refused("usage: stages.py [FOLDER]")
-    if arguments:
-        folder = arguments[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = os.environ["SIGNOFF_DIR"]
-    else:
-        raise Refused("no run folder given and SIGNOFF_DIR is not set")
-
-    # Rounding first keeps a tiny negative value from printing as -0.000000.
-    for name, value in measure(folder).items():
-        print(f"{name} = {round(value, 6) + 0.0:.6f}")
+    print_figures(measure(run_folder(arguments, "stages.py")))
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except Refused as refusal:
-        print(f"Error: stages: {refusal}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "stages")

@@ -476,7 +476,9 @@ proc pwl_project {} {
     set channel [open [file join $project benches phase.sp] w]
     puts -nonewline $channel $deck
     close $channel
-    file copy [file join $root benches sinefit.py] [file join $project benches]
+    foreach script {sinefit.py wavefiles.py} {
+        file copy [file join $root benches $script] [file join $project benches]
+    }
     file copy [file join $root design quad_gen.tcl] [file join $project design]
     file copy [file join $root signoff quad_gen.limits.toml] [file join $project signoff]
     foreach path [::tenphasor::bench::Netlists] {

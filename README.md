@@ -385,6 +385,9 @@ is missing or beyond the stage count, or an output with fewer than two rising
 crossings in the window, and the run then fails. signoff's runs never include
 `stages.inc`. The outputs are read from the linearised waveforms, so their
 crossings can differ from those of the deck's `meas` in the last digits.
+Both post scripts read the window and wave files through
+`benches/wavefiles.py`. Python finds it in the folder of the script, so it
+must stay beside them.
 
 On the committed record at tt, 1.8 V, 27 C and 860 MHz (`tenphasor bench
 -corner tt -f 860e6 -stages`) every stage runs at 860 MHz with a period
