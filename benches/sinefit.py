@@ -6,7 +6,8 @@ import os
 
 import numpy
 
-from wavefiles import Refused, print_figures, read_columns, read_lines, read_settings, run, run_folder
+from wavefiles import (Refused, print_figures, read_columns, read_lines, read_settings, run, run_folder,
+                       wrapped)
 
 WINDOW_KEYS = ("freq", "tw0", "tw1", "vsupply", "err_90_deg", "err_180_deg", "err_270_deg")
 OUTPUTS = ("v(lo0)", "v(lo90)", "v(lo180)", "v(lo270)")
@@ -42,11 +43,6 @@ def read_waves(path):
     if len(table) < 3:
         raise Refused(f"{path}: {len(table)} rows of data, too few for a fit")
     return table[:, 0], table[:, 1:], numbers
-
-
-def wrapped(degrees):
-    # into (-180, 180], as the deck does
-    return degrees - 360 * numpy.ceil((degrees - 180) / 360)
 
 
 def fit(folder):

@@ -7,7 +7,8 @@ import re
 
 import numpy
 
-from wavefiles import Refused, print_figures, read_columns, read_lines, read_settings, run, run_folder
+from wavefiles import (Refused, print_figures, read_columns, read_lines, read_settings, run, run_folder,
+                       wrapped)
 
 WINDOW_KEYS = ("freq", "tw0", "tw1", "vsupply", "stages")
 TIME = "window_time"
@@ -61,11 +62,6 @@ def crossings(times, levels, threshold, rising):
     edges = numpy.flatnonzero(high[1:] & ~high[:-1] if rising else high[:-1] & ~high[1:])
     start, end = levels[edges], levels[edges + 1]
     return times[edges] + (threshold - start) / (end - start) * (times[edges + 1] - times[edges])
-
-
-def wrapped(degrees):
-    # into (-180, 180], as the deck does
-    return degrees - 360 * numpy.ceil((degrees - 180) / 360)
 
 
 # Rises in the window whose pulse closes before the data ends, and their falls

@@ -1,4 +1,4 @@
-# Run folder files and command line shared by the bench post scripts
+# Run folder files, phase wrapping and command line shared by the bench post scripts
 
 import math
 import os
@@ -83,6 +83,11 @@ def read_columns(path, lines, wanted):
         rows.append([float(fields[index]) for index in columns])
         numbers.append(number)
     return numpy.array(rows), numbers
+
+
+# Phase into (-180, 180], as the deck wraps it
+def wrapped(degrees):
+    return degrees - 360 * numpy.ceil((degrees - 180) / 360)
 
 
 # The run folder from the command line, else the one signoff names

@@ -372,10 +372,12 @@ test bench-3.23 {Prepare passes chain=1 and the stage count only when they are a
     list [prepared 0 0] [prepared 1 0] [prepared 0 6] [prepared 1 2]
 } -result {{0 0 0 0 0} {1 0 0 0 0} {0 1 1 6 1} {1 1 1 2 1}}
 
-test bench-3.22 {the committed record has no chain and six stages} -body {
-    set record [::tenphasor::record::read_file [file join $root design quad_gen.tcl]]
-    list [::tenphasor::bench::ChainOf $record] [::tenphasor::bench::StagesOf $record]
-} -result {0 6}
+test bench-3.22 {the committed record has no chain and six stages, the four-stage one a chain} -body {
+    lmap name {quad_gen quad_gen_four_stage} {
+        set design [::tenphasor::bench::Design [file join $root design $name.tcl]]
+        list [dict get $design chain] [dict get $design stages]
+    }
+} -result {{0 6} {1 4}}
 
 test bench-1.18 {-stages on the output-stage bench, and chain or stages as -param} -body {
     list [refused {-stages reads the generator's stages*} -stages -bench out_stage] \

@@ -268,8 +268,11 @@ proc ::tenphasor::bench::Label {name frequency seed {values {}}} {
 proc ::tenphasor::bench::Design {path} {
     set record [::tenphasor::record::read_file $path]
     set name [file rootname [file tail $path]]
-    set cells [::tenphasor::record::netlist_cells $record]
-    set drawn [lsearch -all -inline -regexp $cells {^(tp_quad_corrector|tp_pre_delay)}]
+    set chain [expr {[llength [::tenphasor::record::chain $record]] > 0}]
+    set drawn [dict keys [::tenphasor::record::correctors $record]]
+    if {$chain} {
+        lappend drawn tp_pre_delay
+    }
     if {$name eq "quad_gen"} {
         set netlists cells
         set build build
@@ -279,7 +282,9 @@ proc ::tenphasor::bench::Design {path} {
         set build [file join build $name]
         set remake "make design NAME=$name"
     }
-    dict create path $path name $name record $record cells $cells drawn $drawn \
+    dict create path $path name $name record $record \
+        cells [::tenphasor::record::netlist_cells $record] drawn $drawn \
+        chain $chain stages [llength [::tenphasor::record::stage_cells $record]] \
         netlists $netlists gds [file join $build gds] remake $remake \
         config [file join signoff $name.toml]
 }
@@ -387,16 +392,6 @@ proc ::tenphasor::bench::Extract {base} {
         }
     }
     return $folder
-}
-
-# Whether the generator of a sizing record has a pre-delay chain, as 0 or 1
-proc ::tenphasor::bench::ChainOf {record} {
-    expr {[llength [::tenphasor::record::chain $record]] > 0}
-}
-
-# Corrector stages of the generator of a sizing record
-proc ::tenphasor::bench::StagesOf {record} {
-    llength [::tenphasor::record::stage_cells $record]
 }
 
 # Saves and control lines of the stage outputs, for benches/stages.py. The
@@ -729,10 +724,9 @@ proc ::tenphasor::bench::main {arguments} {
     set chain 0
     set count 0
     if {$bench eq "phase"} {
-        set sizing [dict get $design record]
-        set chain [ChainOf $sizing]
+        set chain [dict get $design chain]
         if {$stages} {
-            set count [StagesOf $sizing]
+            set count [dict get $design stages]
         }
     }
     set figures [Figures $bench $chain $count]

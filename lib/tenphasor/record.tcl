@@ -276,7 +276,7 @@ proc ::tenphasor::record::correctors {record} {
             dict set own [dict get $entry cell] $device
             dict set sets $set $entry
         }
-        set drawn [dict merge $own $drawn]
+        set drawn [dict merge $drawn $own]
         dict set result $cell [dict create sizing $sizing stages $stages sets $sets]
     }
     return $result

@@ -367,36 +367,14 @@ proc ::tenphasor::symmetry::nodes {groups figures} {
 # Capacitance of each chain net to ground (any net outside the chains) and
 # its total with every coupling to another chain net, in fF
 proc ::tenphasor::symmetry::chain_sums {reading} {
-    set nets [dict get $reading nets]
-    set ground [dict create]
-    set total [dict create]
-    foreach net $nets {
-        dict set ground $net 0.0
-        dict set total $net 0.0
-    }
-    set touched {}
-    foreach capacitor [dict get $reading capacitors] {
-        lassign $capacitor number first second value
-        if {$first eq $second} {
-            continue
-        }
-        foreach net [list $first $second] other [list $second $first] {
-            if {$net ni $nets} {
-                continue
-            }
+    set figures [sums [dict replace $reading phase [dict get $reading nets]]]
+    set total [dict get $figures ground]
+    dict for {pair value} [dict get $figures coupling] {
+        foreach net $pair {
             dict set total $net [expr {[dict get $total $net] + $value}]
-            if {$other ni $nets} {
-                dict set ground $net [expr {[dict get $ground $net] + $value}]
-            }
-            lappend touched $net
         }
     }
-    foreach net $nets {
-        if {$net ni $touched} {
-            return -code error "symmetry: [dict get $reading path]: no capacitance on $net"
-        }
-    }
-    dict create ground $ground total $total
+    dict create ground [dict get $figures ground] total $total
 }
 
 # Largest difference within a pair, to ground and in total, in fF
