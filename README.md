@@ -5,7 +5,11 @@ quadrature LO generators on SKY130, built as cascades of inverter phase
 correctors. It also carries the first generator it delivers, `tp_quad_gen`,
 which takes the differential output of a VCO at 470 to 860 MHz and gives the
 four LO phases (0, 90, 180 and 270 degrees) that drive a four-switch passive
-mixer quad.
+mixer quad. `clkp` and `clkn` must carry a differential sine of 0.6 V peak on
+each side around VDD/2, through 50 ohm on each input, as in the phase bench;
+a smaller swing was seen to lose lock (0.3 V peak at tt, 1.8 V, 27 C and
+665 MHz with the extracted correctors, on a copy of the phase bench not kept
+in `runs/`).
 
 Every size comes from one sizing record, `design/quad_gen.tcl`. The netlists
 in `cells/` and the Magic layouts are generated from it, and the committed
@@ -282,8 +286,9 @@ status in the record. The rows `locked_spread` and
 `mc_locked_spread` of `signoff/quad_gen.toml` hold `spread_deg` to 0.2
 degrees at every corner, band edge and Monte Carlo sample, so that a ring
 held by the injection but not quenched by it cannot hide behind the
-eight-period means. They extend `locked` and `mc_locked`, and like them are
-held open by pending rows until the generator is laid out.
+eight-period means. They extend `locked` and `mc_locked`, and like them
+stand on the pending list: all four fail with the extracted correctors
+(see "Extracted correctors").
 
 `tenphasor bench` runs the same deck with ngspice, one thread a run, each in
 its own folder under `build/runs/phase/PID/`, where PID is the command's
@@ -479,6 +484,10 @@ The Monte Carlo at tt and 860 MHz (30 samples, seeds 1 to 30) gave sigmas of
 0.709, 0.182 and 0.705 degrees for lo90, lo180 and lo270 with the stages
 (`runs/phase_mc_schematic.csv`) and 0.742, 0.376 and 0.862 degrees without
 them (`runs/phase_mc_schematic_no_stage.csv`), with every sample locked.
+These are schematic figures only. With the extracted correctors all 30
+samples are unlocked, at 142857 to 374724 ppm
+(`runs/phase_mc_extracted.csv`), so the Monte Carlo rows fail after
+extraction.
 Without the stages the error is taken on the corrector's pulse centres and
 with them on its rising edges, so the two sets weigh the corrector's own
 mismatch differently, and the stages' own share is given below. At ff,
@@ -668,11 +677,14 @@ and reset by the opposite one, and the two never overlap. A weak keeper (a
 sense inverter and a hold inverter at L = 1 um) holds the output between
 pulses. The window of the pulse comes from the next phase through a small
 inverter rather than from a delayed copy of the phase, so it needs no delay
-line, lasts a quarter period (or the phase's own high time if that is
-shorter) at every corner and works for corrector duties up to 75 percent. Edge detectors built from a delayed copy lost their
-pulse on a 200 ps input ramp at ss and sf, 1.62 V, -40 C in our first trials
-(not recorded), because the delayed copy fell before the slow input crossed
-the NAND's threshold.
+line. The stage is characterised for corrector duties of 30 to 50 percent,
+and with longer phases it fails: at 60 percent, at ss, 1.62 V, -40 C and
+860 MHz, the outputs of the extracted stage do not switch (`signoff sim
+signoff/quad_gen.toml out_stage --corner ss_1v62_m40c --at f=860e6 --at
+duty=55,60`; 55 percent still works). Edge detectors built from a delayed
+copy lost their pulse on a 200 ps input ramp at ss and sf, 1.62 V, -40 C in
+our first trials (not recorded), because the delayed copy fell before the
+slow input crossed the NAND's threshold.
 
 | part | devices | W (um), L 0.15 um unless given |
 | --- | --- | --- |
