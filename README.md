@@ -484,10 +484,6 @@ The Monte Carlo at tt and 860 MHz (30 samples, seeds 1 to 30) gave sigmas of
 0.709, 0.182 and 0.705 degrees for lo90, lo180 and lo270 with the stages
 (`runs/phase_mc_schematic.csv`) and 0.742, 0.376 and 0.862 degrees without
 them (`runs/phase_mc_schematic_no_stage.csv`), with every sample locked.
-These are schematic figures only. With the extracted correctors all 30
-samples are unlocked, at 142857 to 374724 ppm
-(`runs/phase_mc_extracted.csv`), so the Monte Carlo rows fail after
-extraction.
 Without the stages the error is taken on the corrector's pulse centres and
 with them on its rising edges, so the two sets weigh the corrector's own
 mismatch differently, and the stages' own share is given below. At ff,
@@ -562,6 +558,11 @@ These grids were run before `-stages` existed, so they do not show which
 corrector of the cascade loses the lock first. At ff 1.98 V -40 C and 470 MHz, where the schematic's pair duties split and
 its rising edges read 22.57 degrees, the extracted correctors lock with
 1.90 degrees and duties of 50.32 to 50.35 percent.
+
+The Monte Carlo at tt and 860 MHz with the extracted correctors (30 samples,
+seeds 1 to 30, `runs/phase_mc_extracted.csv`) has every sample unlocked, at
+142857 to 374724 ppm, as the nominal point is, so the Monte Carlo rows met
+on the schematic fail after extraction.
 
 ### Four-stage design on its drawn cells
 
